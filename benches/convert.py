@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Eight DC conversions of the whole converter."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import array, draws, extract  # noqa: E402
+
+PERIOD = 1e-6
+CYCLES = 12
+FIRST_TRACK = 4.5e-6
+TEST_CODES = [20, 150, 333, 511, 512, 700, 888, 1003]
+TEMPERATURE_CODES = {333, 700}
+WARM_UP_CODE = 511
+VREF = 0.9
+VCM = VREF / 2
+READ_DELAY = 0.3e-6
+
+
+def differential(code):
+    return (code - 511.5) * array.LSB
+
+
+def schedule(codes):
+    """(time, sense Vd, temperature Vd, SEL) steps: each input is set six cycles before its track cycle."""
+    steps = []
+    for index, code in enumerate([WARM_UP_CODE] + list(codes)):
+        start = 0.0 if index == 0 else FIRST_TRACK + CYCLES * PERIOD * index - 6 * PERIOD
+        wanted, other = differential(code), -differential(code)
+        if code in TEMPERATURE_CODES:
+            steps.append((start, other, wanted, 1))
+        else:
+            steps.append((start, wanted, other, 0))
+    return steps
+
+
+def pwl(points, edge=5e-9):
+    """PWL text from (time, value) steps with edges of the given length."""
+    text, last = [], None
+    for time, value in points:
+        if last is not None and value != last:
+            text.append(f"{time:.9g} {last:.6g}")
+            text.append(f"{time + edge:.9g} {value:.6g}")
+        elif last is None:
+            text.append(f"0 {value:.6g}")
+        last = value
+    return "pwl(" + " ".join(text) + ")"
+
+
+def stop_time(count):
+    return FIRST_TRACK + CYCLES * PERIOD * (count + 1) + READ_DELAY + 0.4e-6
+
+
+def deck(header, netlist, word, vdd, codes, measures):
+    steps = schedule(codes)
+    stop = stop_time(len(codes))
+    sense = [(time, vd) for time, vd, _, _ in steps]
+    temperature = [(time, vd) for time, _, vd, _ in steps]
+    select = [(time, vdd * sel) for time, _, _, sel in steps]
+    top = (ROOT / "cells" / "sar10.spice").read_text().replace("$ROOT", str(ROOT))
+    (Path(os.environ.get("SIGNOFF_DIR", ".")) / "sar10_top.spice").write_text(top)
+    trim = " ".join(f"trim{bit}" for bit in range(5))
+    dout = " ".join(f"dout{bit}" for bit in range(10))
+    lines = [
+        "* eight DC conversions",
+        f".include {header}",
+        f".include {netlist}",
+        ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        ".include sar10_top.spice",
+        ".option method=gear reltol=1e-4",
+        "",
+        "* supplies",
+        "Vdd vdd_src 0 {vdd}",
+        "Rdd vdd_src vdd 1",
+        f"Vref vref_src 0 {VREF}",
+        "Rref vref_src vref 50",
+        "",
+        "* analog inputs, 1 kOhm source with 1 pF at the pin",
+    ]
+    for pin, points, sign in (("inp", sense, 1), ("inn", sense, -1), ("tp", temperature, 1), ("tn", temperature, -1)):
+        values = [(time, VCM + sign * vd / 2) for time, vd in points]
+        lines += [f"V{pin} {pin}_src 0 {pwl(values)}", f"R{pin} {pin}_src {pin} 1k", f"C{pin} {pin} 0 1p"]
+    lines += [
+        "",
+        "* logic inputs",
+        f"Vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 - 2.5e-9:.9g} 5n 5n {PERIOD / 2 - 5e-9:.9g} {PERIOD:.9g})",
+        "Vrst rst_n 0 pwl(0 0 2.2u 0 2.205u {vdd})",
+        f"Vsel sel 0 {pwl(select)}",
+    ]
+    lines += [f"Vtrim{bit} trim{bit} 0 {vdd * ((word >> bit) & 1):.4g}" for bit in range(5)]
+    lines += [
+        "",
+        "* converter with its output loads",
+        f"Xdut vdd 0 vref inp inn tp tn clk rst_n sel {trim} {dout} dch eoc sar10",
+    ]
+    lines += [f"Cout{bit} dout{bit} 0 10f" for bit in range(10)] + ["Cdch dch 0 10f", "Ceoc eoc 0 10f"]
+    lines += [
+        "",
+        ".control",
+        f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) i(vdd) i(vref)",
+        f"tran 2n {stop:.9g}",
+        f"wrdata codes.txt v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}",
+        *measures,
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_codes(path, vdd, count):
+    """Codes latched at each rising edge of EOC, read READ_DELAY later."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 22:
+        raise ValueError(f"{path} does not hold EOC and ten DOUT columns")
+    time, eoc = data[:, 0], data[:, 1]
+    high = eoc > vdd / 2
+    rises = time[1:][high[1:] & ~high[:-1]]
+    codes = []
+    for rise in rises:
+        row = int(np.searchsorted(time, rise + READ_DELAY))
+        if row >= len(time):
+            break
+        bits = data[row, 3::2] > vdd / 2
+        codes.append(int(np.dot(bits, 1 << np.arange(10))))
+    if len(codes) < count:
+        raise ValueError(f"only {len(codes)} conversions ended, {count} expected")
+    return codes[:count]
+
+
+def worst_error(codes, expected):
+    codes, expected = np.asarray(codes), np.asarray(expected)
+    if codes.shape != expected.shape or codes.size == 0:
+        raise ValueError("codes and expected codes must be equal, non-empty lists")
+    return int(np.abs(codes - expected).max())
+
+
+def extremes(stop):
+    window = f"from={FIRST_TRACK + 2 * PERIOD:.9g} to={stop:.9g}"
+    return [f"meas tran {node}_{kind} {kind} v(xdut.{node}) {window}" for node in ("lp", "ln") for kind in ("min", "max")]
+
+
+def simulate(folder, text, names, stem="convert"):
+    """Run a deck and return the measures asked for; any error or missing measure raises."""
+    path = Path(folder) / f"{stem}.sp"
+    path.write_text(text)
+    print(f"running {path.name}", flush=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"{stem}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", done.stdout):
+        raise RuntimeError(f"ngspice failed on {path}; see {stem}.log")
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RuntimeError(f"the measures {', '.join(missing)} failed; see {stem}.log")
+    return {name: found[name] for name in names}
+
+
+def model_codes(folder, word):
+    parameters = extract.from_environment(folder)
+    positive, negative = draws.side(parameters)[0], draws.side(parameters)[0]
+    bank = np.array(parameters.bank)
+    positive, negative = array.with_trim(positive, bank, word), array.with_trim(negative, bank, word)
+    vd = np.array([differential(code) for code in TEST_CODES])
+    return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2).tolist()
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    from benches import trimsearch
+    word = trimsearch.word_at_trim_conditions(folder)
+    print(f"trim word {word}", flush=True)
+    count = len(TEST_CODES) + 1
+    names = ["lp_min", "lp_max", "ln_min", "ln_max"]
+    found = simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], word, vdd, TEST_CODES,
+                                  extremes(stop_time(len(TEST_CODES)))), names)
+    codes = read_codes(folder / "codes.txt", vdd, count)[1:]
+    for code, got in zip(TEST_CODES, codes):
+        print(f"input at code {code}: converted {got}", flush=True)
+    print(f"code_error_lsb = {worst_error(codes, TEST_CODES)}")
+    model = model_codes(folder, word)
+    print("model codes " + " ".join(map(str, model)), flush=True)
+    print(f"model_delta_lsb = {worst_error(model, codes)}")
+    for name in names:
+        print(f"{name} = {found[name]:.4f}")
+    print(f"trim_word = {word}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+# sar_ctrl on the stock flow
+
+FLOW_SOURCE := $(abspath $(dir $(DESIGN_CONFIG)))
+STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+export DESIGN_NAME = sar_ctrl
+export DESIGN_NICKNAME = sar_ctrl
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/sar_ctrl.sv
+export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Repair both corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan and placement
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.60
+
+# Work around the platform's track grid
+# The stock tracks miss the cell pins, so Metal1 to Metal5 get the cells'
+# pitches and global routing a layer adjustment of 0.3.
+export MAKE_TRACKS = $(FLOW_SOURCE)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
+
+# Keep the clock tree within the fanout limit of 8
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Fill without decap cells, which break detailed routing
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,0 +1,48 @@
+"""Model run at one corner: array from block simulations, then trimmed mismatch draws."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import draws, extract
+
+ROOT = Path(__file__).resolve().parent.parent
+DRAWS = 200
+SEED = 20261223
+
+
+def comparator_noise(folder):
+    """Input-referred noise (V rms) from the noise testbench at this corner."""
+    body = [line for line in (ROOT / "benches" / "noise.sp").read_text().split("\n")[1:]
+            if not re.match(r"(?i)\s*\.(include|end)\b", line)]
+    path = Path(folder) / "noise.sp"
+    path.write_text("* noise for the model\n"
+                    f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+                    + "\n".join(body) + f"\n.param vdd={os.environ['SIGNOFF_VDD']} vref={os.environ.get('SIGNOFF_VREF', '0.9')}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1200)
+    found = re.findall(r"(?m)^input_noise_mv\s*=\s*(\S+)", done.stdout)
+    if done.returncode or not found:
+        raise RuntimeError(f"the noise run failed; see {path}\n{done.stdout[-1500:]}")
+    return float(found[-1]) * 1e-3
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    print("extracting the array at this corner", flush=True)
+    parameters = extract.from_environment(folder)
+    noise = comparator_noise(folder)
+    parameters = draws.Parameters(**{**parameters.__dict__, "noise": noise})
+    print(f"unit {parameters.unit * 1e15:.2f} fF, bridge {parameters.bridge * 1e15:.2f} fF, "
+          f"bank step {parameters.bank[0] * 1e15:.3f} fF, L other {parameters.l_other * 1e15:.1f} fF, "
+          f"noise {noise * 1e3:.3f} mV", flush=True)
+    worst, words, _ = draws.run(parameters, DRAWS, SEED, progress=20)
+    print(f"trim words from {min(words)} to {max(words)}")
+    print(f"dnl_lsb = {worst['dnl']:.4f}")
+    print(f"inl_lsb = {worst['inl']:.4f}")
+    print(f"sndr_db = {worst['sndr']:.2f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

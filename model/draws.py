@@ -1,0 +1,107 @@
+"""Mismatch draws of the trimmed converter."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import linearity, trim
+from .array import CODES, LSB, MSB_WEIGHTS, LSB_WEIGHTS, Side, convert, with_trim
+
+VCM = linearity.VCM
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Nominal array of one side, from block simulations at a corner.
+
+    unit: one 7 x 7 um unit (F); bridge: the bridge unit and its fixed parasitic;
+    bank: the five trim capacitors; x_other, l_other: all other capacitance from X
+    and L to fixed nodes; unit_sigma, bank_sigma: relative mismatch of one unit and
+    of each bank capacitor; noise: input-referred noise (V rms, differential).
+    """
+
+    unit: float
+    bridge: float
+    bank: tuple
+    x_other: float
+    l_other: float
+    unit_sigma: float
+    bank_sigma: tuple
+    noise: float = 0.0
+
+
+def side(parameters, rng=None):
+    """One side of the array, drawn where rng is given, else nominal."""
+    def units(count):
+        if rng is None:
+            return parameters.unit * count
+        return parameters.unit * np.sum(1 + parameters.unit_sigma * rng.standard_normal(count))
+
+    msb = np.array([units(weight) for weight in MSB_WEIGHTS])
+    lsb = np.array([units(weight) for weight in LSB_WEIGHTS])
+    bank = np.array(parameters.bank)
+    if rng is not None:
+        bank = bank * (1 + np.array(parameters.bank_sigma) * rng.standard_normal(5))
+    extra_bridge = parameters.bridge - parameters.unit
+    base = Side(msb, units(1), lsb, units(1), units(1) + extra_bridge, parameters.x_other, parameters.l_other)
+    return base, bank
+
+
+def trimmed_pair(parameters, rng=None, word=None):
+    """Both sides, trimmed by the production procedure unless a word is given."""
+    (positive, bank_p), (negative, bank_n) = side(parameters, rng), side(parameters, rng)
+
+    def pair(chosen):
+        return with_trim(positive, bank_p, chosen), with_trim(negative, bank_n, chosen)
+
+    def error_at(chosen):
+        arrays = pair(chosen)
+        codes = trim.codes_read()
+        levels = trim.levels_of(lambda wanted: linearity.transitions(*arrays, wanted), codes)
+        return trim.boundary_error(levels)
+
+    if word is None:
+        word, _ = trim.search(error_at)
+    return pair(word), word, error_at
+
+
+def gain(array):
+    on_x, _ = array.response()
+    return on_x.sum()
+
+
+def sine_codes(positive, negative, noise, rng, cycles=67, samples=4096, amplitude_db=-0.5):
+    amplitude = 0.9 * 10 ** (amplitude_db / 20)
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples
+    vd = amplitude * np.sin(phase)
+    at_comparator = noise * (gain(positive) + gain(negative)) / 2
+    return convert(positive, negative, VCM + vd / 2, VCM - vd / 2, noise=at_comparator, rng=rng), cycles, samples
+
+
+def run(parameters, draws, seed, progress=None):
+    """Worst DNL, INL and SNDR of draws trimmed arrays, with the words chosen."""
+    rng = np.random.default_rng(seed)
+    worst = {"dnl": 0.0, "inl": 0.0, "sndr": np.inf}
+    words, errors = [], []
+    for index in range(draws):
+        (positive, negative), word, error_at = trimmed_pair(parameters, rng)
+        levels = linearity.transitions(positive, negative, np.arange(1, CODES))
+        dnl, inl = linearity.dnl_inl(levels)
+        codes, cycles, samples = sine_codes(positive, negative, parameters.noise, rng)
+        worst["dnl"] = max(worst["dnl"], float(np.abs(dnl).max()))
+        worst["inl"] = max(worst["inl"], float(np.abs(inl).max()))
+        worst["sndr"] = min(worst["sndr"], linearity.sndr_db(codes, cycles, samples))
+        words.append(word)
+        errors.append(error_at(word))
+        if progress and (index + 1) % progress == 0:
+            print(f"draw {index + 1}/{draws}: worst DNL {worst['dnl']:.3f} LSB, INL {worst['inl']:.3f} LSB, "
+                  f"SNDR {worst['sndr']:.1f} dB", flush=True)
+    return worst, words, errors
+
+
+def default_parameters():
+    """Plan values at typical, for tests: 74.6 fF unit, C_extra of five units, 0.7 fF bank step."""
+    unit = 74.6e-15
+    bank = tuple(0.7e-15 * 2 ** bit for bit in range(5))
+    bridge = unit + 5 * unit / 31 - 16 * 0.7e-15
+    return Parameters(unit, bridge, bank, 0.25e-12, 4 * unit, 0.01 / 7, tuple(0.01 / np.sqrt(0.47 * 2 ** bit) for bit in range(5)), 0.3e-3)

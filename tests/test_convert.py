@@ -1,0 +1,60 @@
+"""Reading the conversion testbench."""
+
+import numpy as np
+import pytest
+
+from benches import convert
+
+
+def write_run(path, codes, vdd=1.2):
+    time = np.arange(0, 40e-6, 50e-9)
+    columns = [np.zeros_like(time) for _ in range(11)]
+    for index, code in enumerate(codes):
+        start = 10e-6 * (index + 1)
+        pulse = (time >= start) & (time < start + 1e-6)
+        columns[0][pulse] = vdd
+        for bit in range(10):
+            columns[1 + bit][time >= start] = vdd * ((code >> bit) & 1)
+    data = np.column_stack([value for column in columns for value in (time, column)])
+    np.savetxt(path, data)
+
+
+def test_codes_are_read_at_each_eoc(tmp_path):
+    write_run(tmp_path / "codes.txt", [20, 1003, 512])
+    assert convert.read_codes(tmp_path / "codes.txt", 1.2, 3) == [20, 1003, 512]
+
+
+def test_too_few_conversions_fail(tmp_path):
+    write_run(tmp_path / "codes.txt", [20])
+    with pytest.raises(ValueError):
+        convert.read_codes(tmp_path / "codes.txt", 1.2, 2)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "codes.txt").write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(ValueError):
+        convert.read_codes(tmp_path / "codes.txt", 1.2, 1)
+
+
+def test_worst_error_in_both_orders():
+    assert convert.worst_error([20, 153], [20, 150]) == 3
+    assert convert.worst_error([17, 150], [20, 150]) == 3
+    assert convert.worst_error([21, 150], [20, 152]) == 2
+    with pytest.raises(ValueError):
+        convert.worst_error([], [])
+
+
+def test_inputs_sit_at_code_centres():
+    assert convert.differential(512) == pytest.approx(0.5 * 1.8 / 1024)
+    assert convert.differential(20) == pytest.approx(-491.5 * 1.8 / 1024)
+
+
+def test_temperature_channel_takes_its_codes():
+    steps = convert.schedule(convert.TEST_CODES)
+    selected = [code for code, step in zip([convert.WARM_UP_CODE] + convert.TEST_CODES, steps) if step[3]]
+    assert selected == [333, 700]
+    for code, (_, sense, temperature, select) in zip([convert.WARM_UP_CODE] + convert.TEST_CODES, steps):
+        wanted = temperature if select else sense
+        other = sense if select else temperature
+        assert wanted == pytest.approx(convert.differential(code))
+        assert other == pytest.approx(-convert.differential(code))

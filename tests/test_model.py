@@ -1,0 +1,121 @@
+"""Charge model, linearity and trim."""
+
+import numpy as np
+import pytest
+
+from model import array, draws, linearity, trim
+
+UNIT = 74.6e-15
+EXTRA = 5 * UNIT
+
+
+def ideal_side():
+    return array.nominal_side(UNIT, UNIT + EXTRA / 31, 0.25e-12, EXTRA - UNIT)
+
+
+def test_ideal_array_gives_ideal_codes():
+    print("converting 2000 random inputs on an ideal array")
+    rng = np.random.default_rng(3)
+    vd = rng.uniform(-0.9, 0.9, 2000)
+    side = ideal_side()
+    codes = array.convert(side, side, 0.45 + vd / 2, 0.45 - vd / 2)
+    assert np.array_equal(codes, array.ideal_code(vd))
+
+
+def test_thresholds_sit_at_whole_lsb():
+    side = ideal_side()
+    levels = linearity.transitions(side, side, np.array([1, 512, 1023]))
+    assert levels / array.LSB == pytest.approx([-511, 0, 511], abs=1e-3)
+
+
+def test_code_clamps_at_both_ends():
+    side = ideal_side()
+    codes = array.convert(side, side, np.array([0.9, 0.0]), np.array([0.0, 0.9]))
+    assert codes.tolist() == [1023, 0]
+
+
+def test_large_bridge_shrinks_boundary_steps():
+    print("bridge 0.02 unit too large")
+    side = array.nominal_side(UNIT, UNIT + EXTRA / 31 + 0.02 * UNIT, 0.25e-12, EXTRA - UNIT)
+    levels = trim.levels_of(lambda codes: linearity.transitions(side, side, codes), trim.codes_read())
+    error = trim.boundary_error(levels)
+    # One unit moves the boundary error by 25 to 27 LSB, so 0.02 unit is about -0.5 LSB.
+    assert -0.6 < error < -0.45
+
+
+def test_boundary_error_reads_a_known_transfer():
+    levels = {code: float(code) for code in range(1, 1024)}
+    for boundary in trim.BOUNDARIES:
+        for code in range(boundary, 1024):
+            levels[code] += 0.5
+    assert trim.boundary_error(levels) == pytest.approx(0.5)
+
+
+def test_boundary_error_refuses_missing_codes():
+    levels = {code: 0.0 for code in range(1, 1024)}
+    with pytest.raises(ValueError):
+        trim.boundary_error(levels)
+
+
+def test_boundary_error_refuses_garbled_levels():
+    with pytest.raises(KeyError):
+        trim.boundary_error({1: 0.0, 2: 1.0})
+
+
+@pytest.mark.parametrize("target", [3.4, 11.0, 27.6])
+def test_search_finds_the_zero_of_a_linear_error(target):
+    reads = []
+
+    def error_at(word):
+        reads.append(word)
+        return -0.25 * (word - target)
+
+    word, tried = trim.search(error_at)
+    assert word == round(target)
+    assert len(reads) <= 8
+
+
+def test_search_steps_over_missing_codes():
+    def error_at(word):
+        return max(-1.0, -0.27 * (word - 5.2))
+
+    word, _ = trim.search(error_at)
+    assert word == 5
+
+
+def test_search_refuses_a_rising_error():
+    with pytest.raises(ValueError):
+        trim.search(lambda word: 0.25 * (word - 16) + 0.1)
+
+
+def test_dnl_inl_of_a_known_transfer():
+    levels = np.arange(1, 1024, dtype=float)
+    levels[500:] += 0.5
+    dnl, inl = linearity.dnl_inl(levels)
+    step = (levels[-1] - levels[0]) / 1022
+    assert dnl[499] == pytest.approx(1.5 / step - 1)
+    assert np.abs(inl).max() == pytest.approx(0.25, abs=0.01)
+
+
+def test_dnl_inl_refuses_short_or_garbled_levels():
+    with pytest.raises(ValueError):
+        linearity.dnl_inl(np.arange(100.0))
+    levels = np.arange(1, 1024, dtype=float)
+    levels[10] = np.nan
+    with pytest.raises(ValueError):
+        linearity.dnl_inl(levels)
+
+
+def test_sndr_of_an_ideal_quantiser():
+    samples, cycles = 4096, 67
+    vd = 0.9 * 10 ** (-0.5 / 20) * np.sin(2 * np.pi * cycles * np.arange(samples) / samples)
+    sndr = linearity.sndr_db(array.ideal_code(vd), cycles, samples)
+    assert 60.5 < sndr < 62.5
+
+
+def test_draws_meet_dnl_on_a_few_draws():
+    print("five trimmed draws of the plan's array")
+    worst, words, errors = draws.run(draws.default_parameters(), 5, 7)
+    assert worst["dnl"] < 0.75
+    assert max(abs(error) for error in errors) < 0.25
+    assert all(0 <= word < 32 for word in words)
