@@ -23,6 +23,8 @@ WARM_UP_CODE = 511
 VREF = 0.9
 VCM = VREF / 2
 READ_DELAY = 0.3e-6
+# The print step is also the largest time step, so it bounds the run time through the quiet hold phases.
+STEP = 10e-9
 
 
 def differential(code):
@@ -106,7 +108,7 @@ def deck(header, netlist, word, vdd, codes, measures):
         "",
         ".control",
         f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) i(vdd) i(vref)",
-        f"tran 2n {stop:.9g}",
+        f"tran {STEP:.3g} {stop:.9g}",
         f"wrdata codes.txt v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}",
         *measures,
         ".endc",
@@ -164,12 +166,12 @@ def simulate(folder, text, names, stem="convert"):
 
 
 def model_codes(folder, word):
+    """Model codes at the transistors' trim word, and the word that the production trim picks on the model."""
     parameters = extract.from_environment(folder)
-    positive, negative = draws.side(parameters)[0], draws.side(parameters)[0]
-    bank = np.array(parameters.bank)
-    positive, negative = array.with_trim(positive, bank, word), array.with_trim(negative, bank, word)
+    (positive, negative), _, _ = draws.trimmed_pair(parameters, word=word)
+    _, production_word, _ = draws.trimmed_pair(parameters)
     vd = np.array([differential(code) for code in TEST_CODES])
-    return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2).tolist()
+    return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2).tolist(), production_word
 
 
 def main():
@@ -186,12 +188,13 @@ def main():
     for code, got in zip(TEST_CODES, codes):
         print(f"input at code {code}: converted {got}", flush=True)
     print(f"code_error_lsb = {worst_error(codes, TEST_CODES)}")
-    model = model_codes(folder, word)
+    model, production_word = model_codes(folder, word)
     print("model codes " + " ".join(map(str, model)), flush=True)
     print(f"model_delta_lsb = {worst_error(model, codes)}")
     for name in names:
         print(f"{name} = {found[name]:.4f}")
     print(f"trim_word = {word}")
+    print(f"model_trim_word = {production_word}")
 
 
 if __name__ == "__main__":

@@ -5,14 +5,24 @@ set -euo pipefail
 
 cd "$(dirname "$0")/.."
 root=$PWD
-results=$root/build/flow/results/ihp-sg13g2/sar_ctrl/base
 stdcell=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 work=${SIGNOFF_DIR:-$root/build/power}
+results=$work/flow/results/ihp-sg13g2/sar_ctrl/base
 mkdir -p "$work"
 
+# Route the controller in this folder
+# The flow runs again here rather than reading another bench's results, so
+# the figure always belongs to the present RTL and constraints.
+echo "ctrl_power: routing the controller in $work/flow"
+if ! FLOW_WORK=$work/flow bash flow/run.sh > "$work/flow_run.log" 2>&1; then
+  tail -n 20 "$work/flow_run.log"
+  echo "ctrl_power: the flow failed" >&2
+  exit 1
+fi
+grep -E '^(flow: finished|route_violations|slack_)' "$work/flow_run.log"
 for file in 6_final.v 6_final.spef; do
   if [[ ! -s $results/$file ]]; then
-    echo "ctrl_power: $results/$file is missing, run flow/run.sh first" >&2
+    echo "ctrl_power: $results/$file is missing" >&2
     exit 1
   fi
 done
@@ -37,7 +47,7 @@ POWER_RESULTS=$results POWER_VCD=$work/sar_ctrl.vcd POWER_SDC=$root/flow/constra
   POWER_LIBERTY=$stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
   sta -no_init -no_splash -exit flow/power.tcl > "$work/power.log" 2>&1 \
   || { tail -n 20 "$work/power.log"; exit 1; }
-grep -A12 '^Group' "$work/power.log" || true
+sed -n '/^Group/,/^Total/p' "$work/power.log"
 if ! grep -E '^ctrl_power_uw = [0-9.]+$' "$work/power.log"; then
   tail -n 20 "$work/power.log"
   echo "ctrl_power: no power figure" >&2

@@ -1,41 +1,36 @@
 #!/usr/bin/env python3
-"""Static DAC bench and trim search"""
+"""Static DAC bench"""
 
 import math
 import os
 import re
+import resource
 import subprocess
-import sys
-import time
 from pathlib import Path
 
 BITS = 10
 WORDS = 32
 MID_WORD = 16
-CODES = (0, 31, 992, 512)
-MSB_CODES = (32, 64, 128, 256)
-CYCLE = 1e-6
-EDGE = 5e-9
+CODES = (0, 31, 992)
+LSB_CODE = 512
+MSB_CODES = (32, 64, 128, 256, 512)
+SEARCH_WORDS = (0, 1, 2, 4, 8, 16, 31)
 SEARCH_VDD = 1.2
-SEARCH_TEMP = 27
+SEARCH_TEMP = 27.0
+
+# Each slot follows the converter: one track cycle with the top plates at VCM, one with them
+# floating, then the code for one cycle. Keep the first cycle whole. At slow_cold the top-plate
+# switches leave X 5 mV above VCM 0.4 us after code 512, and under 0.01 mV after 1 us.
+CYCLE = 1e-6
+SLOT = 3 * CYCLE
+TRIM_MOVE = 0.1e-6
+RESET_OFF = CYCLE
+CODE_ON = 2 * CYCLE
+READ_BEFORE_END = 10e-9
+EDGE = 5e-9
 
 
-# charge model
-
-def attenuation(c_sample, c_x, c_bridge, c_l):
-    """Gain from a plate swing of the sampling set to X, with L loaded by c_l and X by c_x."""
-    for value in (c_sample, c_x, c_bridge, c_l):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise ValueError(f"capacitance {value!r} is not a positive number")
-    return c_sample * (c_l + c_bridge) / (c_l * c_x + c_l * c_bridge + c_bridge * c_x)
-
-
-def input_referred(xp, xn, gain):
-    """Differential DAC output at X referred to the input: code d sits at (d - 512) LSB."""
-    if not gain > 0:
-        raise ValueError(f"gain {gain!r} must be positive")
-    return (_number(xp) - _number(xn)) / gain
-
+# checks
 
 def _number(value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -53,11 +48,21 @@ def boundary_error(v0, v31, v992, lsb):
     return ((v992 - v0) - 31 * (v31 - v0)) / (31 * lsb) - 1
 
 
+def lsb_of(v0, v512):
+    """Input-referred LSB at X: code 512 lies exactly 512 LSB above code 0."""
+    lsb = (_number(v512) - _number(v0)) / 512
+    if lsb <= 0:
+        raise ValueError(f"code 512 does not lie above code 0 ({v0!r}, {v512!r})")
+    return lsb
+
+
 def boundary_steps(v0, v31, msb, lsb):
     """Error of each of the 31 single boundary steps (32k - 1 to 32k), from V(0), V(31) and V(32 * 2^b)."""
     if len(msb) != 5:
         raise ValueError("need the five MSB bit codes 32, 64, 128, 256 and 512")
     v0, v31, lsb = map(_number, (v0, v31, lsb))
+    if lsb <= 0:
+        raise ValueError("lsb must be positive")
     weights = [_number(v) - v0 for v in msb]
     lsb_array = v31 - v0
 
@@ -68,28 +73,49 @@ def boundary_steps(v0, v31, msb, lsb):
 
 
 def worst(values):
-    """The value of largest magnitude."""
+    """The value of largest magnitude, the first one on a tie."""
     values = [_number(v) for v in values]
     if not values:
         raise ValueError("nothing to pick from")
     return max(values, key=abs)
 
 
+def bit_model(errors):
+    """Boundary error of all 32 words from word 0, the five one-bit words and word 31.
+
+    Each set bit adds its own step, and each pair of set bits adds the product of their steps times
+    one factor, fitted to word 31. The pair term stands for the set bits' own load on L, which makes
+    every step slightly smaller as more bits are set.
+    """
+    missing = [word for word in SEARCH_WORDS if word not in errors]
+    if missing:
+        raise ValueError(f"need words {missing}")
+    base = _number(errors[0])
+    steps = [_number(errors[1 << bit]) - base for bit in range(5)]
+
+    def pairs(word):
+        chosen = [step for bit, step in enumerate(steps) if word >> bit & 1]
+        return sum(a * b for i, a in enumerate(chosen) for b in chosen[i + 1:])
+
+    def linear(word):
+        return base + sum(step for bit, step in enumerate(steps) if word >> bit & 1)
+
+    top = WORDS - 1
+    factor = (_number(errors[top]) - linear(top)) / pairs(top) if pairs(top) else 0.0
+    return [linear(word) + factor * pairs(word) for word in range(WORDS)]
+
+
 def trim_range(errors):
-    """Boundary error that word 0 and word 31 can cancel, the smaller of the two directions."""
-    down, up = errors[0] - errors[MID_WORD], errors[WORDS - 1] - errors[MID_WORD]
-    if down * up >= 0:
+    """Error that the bank can cancel in either direction: the smaller of |e(0)| and |e(31)|.
+
+    Zero when both ends have the same sign, since the bank then cannot reach zero error.
+    """
+    if len(errors) != WORDS:
+        raise ValueError(f"need all {WORDS} words")
+    low, high = _number(errors[0]), _number(errors[WORDS - 1])
+    if low * high >= 0:
         return 0.0
-    return min(abs(down), abs(up))
-
-
-def predict_errors(zero, bits):
-    """Boundary error of every word from word 0 and the five single-bit words, by superposition."""
-    if len(bits) != 5:
-        raise ValueError("need the five single-bit words")
-    zero = _number(zero)
-    shifts = [_number(e) - zero for e in bits]
-    return [zero + sum(shift for bit, shift in enumerate(shifts) if word >> bit & 1) for word in range(WORDS)]
+    return min(abs(low), abs(high))
 
 
 def trim_step(errors):
@@ -99,30 +125,17 @@ def trim_step(errors):
     return max(abs(_number(b) - _number(a)) for a, b in zip(errors, errors[1:]))
 
 
-def estimate_word(errors):
-    """Word where the error, interpolated between the measured words, crosses zero."""
-    points = sorted((word, _number(e)) for word, e in errors.items())
-    if len(points) < 2:
-        raise ValueError("need two measured words")
-    for (w0, e0), (w1, e1) in zip(points, points[1:]):
-        if e0 == 0:
-            return w0
-        if e0 * e1 < 0:
-            return round(w0 + (w1 - w0) * e0 / (e0 - e1))
-    return min(points, key=lambda point: abs(point[1]))[0]
-
-
 def best_word(errors):
-    """Measured word of smallest |error|, the lower word on a tie."""
-    if not errors:
-        raise ValueError("no word measured")
-    return min(sorted(errors), key=lambda word: abs(_number(errors[word])))
+    """Word of smallest |error|, the lower word on a tie."""
+    if len(errors) != WORDS:
+        raise ValueError(f"need all {WORDS} words")
+    return min(range(WORDS), key=lambda word: (abs(_number(errors[word])), word))
 
 
 def parse_values(text, names):
     """The 'name = number' values that ngspice printed, for exactly these names."""
     found = {}
-    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.\[\]@]*)\s*=\s*(\S+)", text):
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.\[\]@]*)\s*=\s*(\S+)(?:\s+at\s*=\s*\S+)?\s*$", text):
         name = match[1].lower()
         try:
             found[name] = float(match[2])
@@ -133,6 +146,8 @@ def parse_values(text, names):
         value = found.get(name.lower())
         if value is None:
             raise ValueError(f"ngspice printed no value for {name}")
+        if isinstance(value, str):
+            raise ValueError(f"ngspice printed {value!r} for {name}")
         values[name] = _number(value)
     return values
 
@@ -146,107 +161,248 @@ def plate_bits(code):
     return [code >> bit & 1 for bit in range(BITS)]
 
 
-def schedule(words):
-    """Logic levels (0/1) of every input at each cycle, and the measure times.
+def plates(code, track):
+    """Plate levels (1 = VREF) of indices 0..11 on each side for a trial code, or for the track pattern.
 
-    Each word takes six cycles: two of track (top switches open after the first), then four codes.
+    In track both LSB words are 16 and bit 9 stands in for a mid-scale input on the MSB sub-array.
+    After track the N side takes the complement code and its termination goes to VREF.
     """
-    levels = {name: [] for name in ["trk_top", "trk"] + [f"trim{k}" for k in range(5)]
-              + [f"dp{i}" for i in range(12)] + [f"dn{i}" for i in range(12)]}
-    probes = []
-    for index, (word, codes) in enumerate(words):
-        if not 0 <= word < WORDS or len(codes) != 4:
-            raise ValueError(f"bad word {word} {codes}")
-        for cycle in range(6):
-            track = cycle < 2
-            levels["trk_top"].append(int(cycle == 0))
-            levels["trk"].append(int(track))
-            for k in range(5):
-                levels[f"trim{k}"].append(word >> k & 1)
-            if track:
-                code_p = code_n = 16
-            else:
-                code = codes[cycle - 2]
-                code_p, code_n = code, 2 ** BITS - 1 - code
-                probes.append((index, cycle - 2, code, (index * 6 + cycle + 0.5) * CYCLE))
-            # Drivers invert, so D is low where the plate sits at VREF.
-            for side, code_side in (("p", code_p), ("n", code_n)):
-                bits = plate_bits(code_side) if not track else [0, 0, 0, 0, 1, 0, 0, 0, 0, 0]
-                for i, bit in enumerate(bits):
-                    levels[f"d{side}{i}"].append(1 - bit)
-                levels[f"d{side}10"].append(1)
-                levels[f"d{side}11"].append(int(track or side == "p"))
-    # TRK-TOP is asserted only in the first track cycle.
-    return levels, probes
+    if track:
+        pattern = plate_bits(512 + 16) + [0, 0]
+        return {"p": pattern, "n": list(pattern)}
+    return {"p": plate_bits(code) + [0, 0], "n": plate_bits(2 ** BITS - 1 - code) + [0, 1]}
 
 
-def pwl(states, high, delay=0.0):
-    """A PWL source string with 5 ns edges at each cycle boundary."""
-    points = [(0.0, states[0])]
-    for cycle in range(1, len(states)):
-        if states[cycle] != states[cycle - 1]:
-            start = cycle * CYCLE + delay
-            points += [(start, states[cycle - 1]), (start + EDGE, states[cycle])]
+def schedule(blocks):
+    """Logic events of every input and the read times, for blocks of (word, codes)."""
+    names = ["trk_top"] + [f"trim{k}" for k in range(5)] + [f"d{side}{i}" for side in "pn" for i in range(12)]
+    events = {name: [] for name in names}
+    events["trk_top"].append((0.0, 1))
+    reads = []
+    slot = 0
+    for word, codes in blocks:
+        if not 0 <= word < WORDS or not codes:
+            raise ValueError(f"bad block {word} {codes}")
+        for index, code in enumerate(codes):
+            start = slot * SLOT
+            reset, hold = plates(code, True), plates(code, False)
+            for side in "pn":
+                for i in range(12):
+                    # Drivers invert, so D is low where the plate sits at VREF.
+                    events[f"d{side}{i}"] += [(start, 1 - reset[side][i]), (start + CODE_ON, 1 - hold[side][i])]
+            events["trk_top"] += [(start, 1), (start + RESET_OFF, 0)]
+            if index == 0:
+                for k in range(5):
+                    events[f"trim{k}"].append((start + TRIM_MOVE, word >> k & 1))
+            reads.append((word, code, (slot + 1) * SLOT - READ_BEFORE_END))
+            slot += 1
+    return events, reads, slot * SLOT
+
+
+def pwl(events, high):
+    """A PWL source string with 5 ns edges from (time, level) events."""
+    if not events:
+        raise ValueError("no events")
+    level = events[0][1]
+    points = [(0.0, level)]
+    for when, new in events[1:]:
+        if new != level:
+            points += [(when, level), (when + EDGE, new)]
+            level = new
     return "pwl(" + " ".join(f"{t:.9g} {{{high}*{s}}}" for t, s in points) + ")"
 
 
 # deck
 
-def deck(words, search, header, netlist):
-    levels, probes = schedule(words)
-    stop = len(words) * 6 * CYCLE
-    lines = ["* dacstatic", f".include {header}", f".include {netlist}"]
-    if search:
-        lines += [f".temp {SEARCH_TEMP}", f".param vsup={SEARCH_VDD}"]
-    else:
-        lines += [".param vsup={vdd}"]
-    lines += [".option method=gear reltol=1e-4", ""]
+def blocks():
+    """Three codes for every word, the search words first, then code 512 and the MSB bit codes at mid-code.
+
+    The search sweep is the first part of the schedule, up to code 512.
+    """
+    order = [word for word in SEARCH_WORDS if word != MID_WORD] + [MID_WORD]
+    order += [word for word in range(WORDS) if word not in SEARCH_WORDS]
+    result = [(word, CODES + (LSB_CODE,) if word == MID_WORD else CODES) for word in order]
+    result.append((MID_WORD, MSB_CODES[:-1]))
+    return result
+
+
+def search_slots():
+    """Slots of the search sweep: every block up to the mid-code word."""
+    count = 0
+    for word, codes in blocks():
+        count += len(codes)
+        if word == MID_WORD:
+            return count
+    raise ValueError("no mid-code block")
+
+
+def phases(corner_vdd, corner_temp, search_only=False):
+    """Conditions of each sweep: the search at 1.2 V and 27 C, then the corner, merged when they agree."""
+    search = ("search", SEARCH_VDD, SEARCH_TEMP)
+    corner = ("corner", corner_vdd, corner_temp)
+    if search_only:
+        return [search]
+    if abs(corner_vdd - SEARCH_VDD) < 1e-9 and abs(corner_temp - SEARCH_TEMP) < 1e-9:
+        return [corner]
+    return [search, corner]
+
+
+def measure_name(phase, node, word, code):
+    return f"{phase[0]}{node}_{word}_{code}"
+
+
+def phase_reads(phase):
+    """Read times and stop time of one sweep: the search stops after its own words."""
+    _, reads, stop = schedule(blocks())
+    if phase[0] == "search":
+        stop = search_slots() * SLOT
+        reads = [read for read in reads if read[2] < stop]
+    return reads, stop
+
+
+def deck(header, netlist, plan):
+    """One ngspice session that sweeps every phase in turn, so that all share one mismatch draw."""
+    events, _, _ = schedule(blocks())
+    lines = ["* static DAC", f".include {header}", f".include {netlist}", f".param vsup={plan[0][1]}",
+             ".option method=gear reltol=1e-4", ""]
 
     lines += ["* supplies",
               "Vsup vsup_s 0 {vsup}", "Rsup vsup_s vdd 1",
-              "Vref vref_s 0 {vref}", "Rref vref_s vref 50",
-              "Vcm vcm_s 0 {vref/2}", "Rcm vcm_s vcm 1k", "Ccm vcm 0 1p",
-              "Vbp vbp_s 0 {vref/2}", "Rbp vbp_s vbp 1k", "Cbp vbp 0 1p",
-              "Vbn vbn_s 0 {vref/2}", "Rbn vbn_s vbn 1k", "Cbn vbn 0 1p", ""]
+              "Vref vref_s 0 {vref}", "Rref vref_s vref 50", ""]
 
     lines += ["* logic inputs"]
-    # Trim moves halfway through the first track cycle, while the top switches hold X and L.
-    for name, states in levels.items():
-        shift = 0.5 * CYCLE if name.startswith("trim") else 0.0
-        lines.append(f"V{name} {name} 0 {pwl(states, 'vsup', shift)}")
-    lines.append("Vtrk_topb trk_topb 0 " + pwl([1 - s for s in levels["trk_top"]], "vsup"))
+    for name, points in events.items():
+        lines.append(f"V{name} {name} 0 {pwl(points, 'vsup')}")
     lines.append("")
 
-    lines += ["* drivers"]
+    lines += ["* drivers and trim buffer"]
     for side in "pn":
         for i in range(12):
-            if 5 <= i <= 10:
-                lines.append(f"Xd{side}{i} d{side}{i} trk vb{side} b{side}{i} vref vdd 0 drvs")
-            else:
-                lines.append(f"Xd{side}{i} d{side}{i} b{side}{i} vref vdd 0 drv")
+            lines.append(f"Xd{side}{i} d{side}{i} b{side}{i} vref vdd 0 drv")
     lines += ["Xtrim trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vdd 0 trimbuf", ""]
 
-    lines += ["* array and wire loads",
+    lines += ["* array, wire loads, top-plate switches and VCM",
               "Xdac xp xn lp ln " + " ".join(f"bp{i}" for i in range(12)) + " " + " ".join(f"bn{i}" for i in range(12))
               + " trim0 trim1 trim2 trim3 trim4 trimb0 trimb1 trimb2 trimb3 trimb4 vcm 0 cdac",
-              "Xwires xp xn lp ln 0 cdac_wires", ""]
+              "Xwires xp xn lp ln 0 cdac_wires",
+              "Xtop xp xn lp ln vcm trk_top vdd 0 topsw",
+              "Xvcm vref vcm 0 vcmgen", ""]
 
-    lines += ["* top switches and comparator inputs"]
-    for node in ("xp", "xn", "lp", "ln"):
-        lines.append(f"XMt{node}n {node} trk_top vcm 0 sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u")
-        lines.append(f"XMt{node}p {node} trk_topb vcm vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u")
-    for node in ("xp", "xn"):
-        lines.append(f"XMc{node} vdd {node} vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u")
-    lines.append("")
+    lines += [".control", "set num_threads=1", "save v(xp) v(xn) v(lp) v(ln)"]
+    for phase in plan:
+        name, vdd, temp = phase
+        reads, stop = phase_reads(phase)
+        lines += [f"* {name} sweep", f"alterparam vsup={vdd}", "reset", f"option temp={temp}",
+                  f"tran 10n {stop:.9g} 0 50n"]
+        for word, code, when in reads:
+            for node in ("xp", "xn"):
+                lines.append(f"meas tran {measure_name(phase, node, word, code)} find v({node}) at={when:.9g}")
+        for node in ("lp", "ln"):
+            for kind in ("min", "max"):
+                lines.append(f"meas tran {name[0]}{node}_{kind} {kind} v({node}) from={SLOT:.9g} to={stop:.9g}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
-    lines += ["* measures"]
-    for index, slot, code, when in probes:
-        for node in ("xp", "xn"):
-            lines.append(f".meas tran {node}_{index}_{slot} find v({node}) at={when:.9g}")
-    for node in ("lp", "ln"):
-        lines.append(f".meas tran {node}_min min v({node}) from={2 * CYCLE:.9g} to={stop:.9g}")
-        lines.append(f".meas tran {node}_max max v({node}) from={2 * CYCLE:.9g} to={stop:.9g}")
-    lines += ["", ".control", f"tran 10n {stop:.9g} 0 50n",
-              "print @c.xdac.xcp9_0.c1[capacitance] @c.xdac.xcn5_0.c1[capacitance] @c.xdac.xcbp.c1[capacitance]",
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes
+
+def simulate(folder, text, names, stem="dacstatic"):
+    """Run a deck and return the values asked for; an ngspice error or a missing value raises."""
+    path = Path(folder) / f"{stem}.sp"
+    path.write_text(text)
+    print(f"running {path.name}", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    (Path(folder) / f"{stem}.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                                    r"singular matrix", done.stdout + done.stderr):
+        raise RuntimeError(f"ngspice failed on {path}; see {stem}.log")
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"ngspice used {cpu:.1f} s of CPU", flush=True)
+    return parse_values(done.stdout, names)
+
+
+# session
+
+def run(folder, header, netlist, corner_vdd, corner_temp, search_only=False, stem="dacstatic"):
+    """Simulate the sweeps and return, for each, the boundary error of every word and the X readings.
+
+    A sweep that reads only the search words returns the bit model's errors for all 32 words.
+    """
+    plan = phases(corner_vdd, corner_temp, search_only)
+    names = []
+    for phase in plan:
+        reads, _ = phase_reads(phase)
+        names += [measure_name(phase, node, word, code) for word, code, _ in reads for node in ("xp", "xn")]
+        names += [f"{phase[0][0]}{node}_{kind}" for node in ("lp", "ln") for kind in ("min", "max")]
+    values = simulate(folder, deck(header, netlist, plan), names, stem)
+
+    results = {}
+    for phase in plan:
+        name = phase[0]
+
+        def x(word, code, phase=phase):
+            return values[measure_name(phase, "xp", word, code)] - values[measure_name(phase, "xn", word, code)]
+
+        lsb = lsb_of(x(MID_WORD, 0), x(MID_WORD, LSB_CODE))
+        words = sorted({word for word, _, _ in phase_reads(phase)[0]})
+        measured = {word: boundary_error(x(word, 0), x(word, 31), x(word, 992), lsb) for word in words}
+        if len(measured) == WORDS:
+            errors = [measured[word] for word in range(WORDS)]
+            model = bit_model(measured)
+            print(f"{name}: bit model within {max(abs(a - b) for a, b in zip(model, errors)):.3f} LSB "
+                  f"of the sweep", flush=True)
+        else:
+            errors = bit_model(measured)
+            print(f"{name}: boundary error of words " + " ".join(f"{word}:{measured[word]:+.3f}" for word in words),
+                  flush=True)
+        low = min(values[name[0] + "lp_min"], values[name[0] + "ln_min"])
+        high = max(values[name[0] + "lp_max"], values[name[0] + "ln_max"])
+        label = "by word" if len(measured) == WORDS else "by word, bit model"
+        print(f"{name}: boundary error {label} " + " ".join(f"{e:+.3f}" for e in errors), flush=True)
+        print(f"{name}: L from {low:.3f} to {high:.3f} V", flush=True)
+        results[name] = {"errors": errors, "x": x, "lsb": lsb}
+    if "search" not in results:
+        results["search"] = results["corner"]
+    return results
+
+
+def single_steps(x, held, lsb):
+    """Single boundary step errors at the held word, with the MSB weights read at mid-code.
+
+    The MSB weights do not depend on the word, so they are read once, at mid-code.
+    """
+    msb = [(x(MID_WORD, code) - x(MID_WORD, 0)) / lsb for code in MSB_CODES]
+    lsb_array = (x(held, 31) - x(held, 0)) / lsb
+    return boundary_steps(0.0, lsb_array, msb, 1.0)
+
+
+def environment():
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set; run this bench through signoff")
+
+
+def main():
+    folder, header, netlist, vdd, temp = environment()
+    print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: search at {SEARCH_VDD} V and {SEARCH_TEMP:g} C, "
+          f"figures at {vdd} V and {temp:g} C", flush=True)
+    results = run(folder, header, netlist, vdd, temp)
+
+    word = best_word(results["search"]["errors"])
+    errors = results["corner"]["errors"]
+    steps = single_steps(results["corner"]["x"], word, results["corner"]["lsb"])
+    print(f"held word {word}: search error {results['search']['errors'][word]:+.3f} LSB, "
+          f"corner error {errors[word]:+.3f} LSB", flush=True)
+
+    print(f"boundary_untrimmed_lsb = {abs(errors[MID_WORD]):.4f}")
+    print(f"boundary_trimmed_lsb = {abs(errors[word]):.4f}")
+    print(f"trim_range_lsb = {trim_range(errors):.4f}")
+    print(f"trim_step_lsb = {trim_step(errors):.4f}")
+    print(f"trim_word = {word}")
+    print(f"worst_single_step_lsb = {abs(worst(steps)):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,7 +1,6 @@
 sar10 top-plate hold leakage
 .include ../cells/topsw.spice
 .include ../cells/vcmgen.spice
-.param vdd=1.32 vref=0.9
 .option method=gear reltol=1e-4
 
 * supplies and reference

@@ -9,7 +9,6 @@ sar10 track settling
 .include ../cells/vcmgen.spice
 .include ../cells/comp.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param vdd=1.2 vref=0.9
 .option method=gear reltol=1e-4
 * front end from the pins to the top plates
 .subckt front INP INN TRK TRK_TOP PW0 PW1 PW2 PW3 PW4 PW5 PW6 PW7 PW8 PW9 NW0 NW1 NW2 NW3 NW4 NW5 NW6 NW7 NW8 NW9 VREF VDD VSS
@@ -182,7 +181,9 @@ Xc inpc innc trk trk_top pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 pc8 pc9 nc0 nc1 nc2 nc3
 .meas tran n9a find v(xa.bn9) when v(xa.top)='vdd/2' fall=2
 .meas tran n10a find v(xa.bn10) when v(xa.top)='vdd/2' fall=2
 .meas tran xna find v(xa.xn) when v(xa.top)='vdd/2' fall=2
-.meas tran ina find v(inpa_src,inna_src) when v(xa.top)='vdd/2' fall=2
+.meas tran inpav find v(inpa_src) when v(xa.top)='vdd/2' fall=2
+.meas tran innav find v(inna_src) when v(xa.top)='vdd/2' fall=2
+.meas tran ina param='inpav-innav'
 .meas tran erra param='((1*(p5a-xpa)+2*(p6a-xpa)+4*(p7a-xpa)+8*(p8a-xpa)+16*(p9a-xpa)+1*(p10a-xpa))-(1*(n5a-xna)+2*(n6a-xna)+4*(n7a-xna)+8*(n8a-xna)+16*(n9a-xna)+1*(n10a-xna)))/32-ina'
 .meas tran p5b find v(xb.bp5) when v(xb.top)='vdd/2' fall=2
 .meas tran p6b find v(xb.bp6) when v(xb.top)='vdd/2' fall=2
@@ -198,7 +199,9 @@ Xc inpc innc trk trk_top pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 pc8 pc9 nc0 nc1 nc2 nc3
 .meas tran n9b find v(xb.bn9) when v(xb.top)='vdd/2' fall=2
 .meas tran n10b find v(xb.bn10) when v(xb.top)='vdd/2' fall=2
 .meas tran xnb find v(xb.xn) when v(xb.top)='vdd/2' fall=2
-.meas tran inb find v(inpb_src,innb_src) when v(xb.top)='vdd/2' fall=2
+.meas tran inpbv find v(inpb_src) when v(xb.top)='vdd/2' fall=2
+.meas tran innbv find v(innb_src) when v(xb.top)='vdd/2' fall=2
+.meas tran inb param='inpbv-innbv'
 .meas tran errb param='((1*(p5b-xpb)+2*(p6b-xpb)+4*(p7b-xpb)+8*(p8b-xpb)+16*(p9b-xpb)+1*(p10b-xpb))-(1*(n5b-xnb)+2*(n6b-xnb)+4*(n7b-xnb)+8*(n8b-xnb)+16*(n9b-xnb)+1*(n10b-xnb)))/32-inb'
 .meas tran p5c find v(xc.bp5) when v(xc.top)='vdd/2' fall=2
 .meas tran p6c find v(xc.bp6) when v(xc.top)='vdd/2' fall=2
@@ -214,7 +217,9 @@ Xc inpc innc trk trk_top pc0 pc1 pc2 pc3 pc4 pc5 pc6 pc7 pc8 pc9 nc0 nc1 nc2 nc3
 .meas tran n9c find v(xc.bn9) when v(xc.top)='vdd/2' fall=2
 .meas tran n10c find v(xc.bn10) when v(xc.top)='vdd/2' fall=2
 .meas tran xnc find v(xc.xn) when v(xc.top)='vdd/2' fall=2
-.meas tran inc find v(inpc_src,innc_src) when v(xc.top)='vdd/2' fall=2
+.meas tran inpcv find v(inpc_src) when v(xc.top)='vdd/2' fall=2
+.meas tran inncv find v(innc_src) when v(xc.top)='vdd/2' fall=2
+.meas tran inc param='inpcv-inncv'
 .meas tran errc param='((1*(p5c-xpc)+2*(p6c-xpc)+4*(p7c-xpc)+8*(p8c-xpc)+16*(p9c-xpc)+1*(p10c-xpc))-(1*(n5c-xnc)+2*(n6c-xnc)+4*(n7c-xnc)+8*(n8c-xnc)+16*(n9c-xnc)+1*(n10c-xnc)))/32-inc'
 .meas tran settle_error_lsb param='max(abs(erra),max(abs(errb),abs(errc)))/1.757813e-03'
 .meas tran error_full_scale_lsb param='erra/1.757813e-03'

@@ -80,39 +80,42 @@ XCSP_2 LP VSS cap_cmim w=7u l=7u
 XCBP XP LP cap_cmim w=7u l=7u
 
 * trim bank, P side
+* Keep every bank switch at minimum size. The set gate's channel and junctions move onto L with
+* its bit and take about 1/31 of their capacitance from the bridge, which made the step from
+* word 15 to 16 0.36 LSB with 0.3 um switches. A 0.13 um channel also leaks less when off than a 0.5 um one.
 XCTP0_00 XP TP0_0 cap_cmim w=1.364u l=1.364u
 XCTP0_01 TP0_0 TP0_1 cap_cmim w=1.364u l=1.364u
 XCTP0_02 TP0_1 TP0_2 cap_cmim w=1.364u l=1.364u
 XCTP0_03 TP0_2 TP0 cap_cmim w=1.364u l=1.364u
-XMSP0N TP0 TRIM0 LP VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSP0P TP0 TRIMB0 LP NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCP0N TP0 TRIMB0 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCP0P TP0 TRIM0 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSP0N TP0 TRIM0 LP VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSP0P TP0 TRIMB0 LP NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCP0N TP0 TRIMB0 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCP0P TP0 TRIM0 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 XCTP1_00 XP TP1_0 cap_cmim w=1.364u l=1.364u
 XCTP1_01 TP1_0 TP1 cap_cmim w=1.364u l=1.364u
-XMSP1N TP1 TRIM1 LP VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSP1P TP1 TRIMB1 LP NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCP1N TP1 TRIMB1 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCP1P TP1 TRIM1 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSP1N TP1 TRIM1 LP VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSP1P TP1 TRIMB1 LP NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCP1N TP1 TRIMB1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCP1P TP1 TRIM1 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 XCTP2_00 XP TP2 cap_cmim w=1.364u l=1.364u
-XMSP2N TP2 TRIM2 LP VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSP2P TP2 TRIMB2 LP NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCP2N TP2 TRIMB2 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCP2P TP2 TRIM2 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSP2N TP2 TRIM2 LP VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSP2P TP2 TRIMB2 LP NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCP2N TP2 TRIMB2 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCP2P TP2 TRIM2 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 XCTP3_00 XP TP3 cap_cmim w=1.364u l=1.364u
 XCTP3_10 XP TP3 cap_cmim w=1.364u l=1.364u
-XMSP3N TP3 TRIM3 LP VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSP3P TP3 TRIMB3 LP NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCP3N TP3 TRIMB3 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCP3P TP3 TRIM3 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSP3N TP3 TRIM3 LP VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSP3P TP3 TRIMB3 LP NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCP3N TP3 TRIMB3 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCP3P TP3 TRIM3 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 XCTP4_00 XP TP4 cap_cmim w=1.364u l=1.364u
 XCTP4_10 XP TP4 cap_cmim w=1.364u l=1.364u
 XCTP4_20 XP TP4 cap_cmim w=1.364u l=1.364u
 XCTP4_30 XP TP4 cap_cmim w=1.364u l=1.364u
-XMSP4N TP4 TRIM4 LP VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSP4P TP4 TRIMB4 LP NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCP4N TP4 TRIMB4 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCP4P TP4 TRIM4 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSP4N TP4 TRIM4 LP VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSP4P TP4 TRIMB4 LP NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCP4N TP4 TRIMB4 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCP4P TP4 TRIM4 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 
 * MSB sub-array and sampling unit, N side
 XCN5_0 XN BN5 cap_cmim w=7u l=7u
@@ -193,34 +196,34 @@ XCTN0_00 XN TN0_0 cap_cmim w=1.364u l=1.364u
 XCTN0_01 TN0_0 TN0_1 cap_cmim w=1.364u l=1.364u
 XCTN0_02 TN0_1 TN0_2 cap_cmim w=1.364u l=1.364u
 XCTN0_03 TN0_2 TN0 cap_cmim w=1.364u l=1.364u
-XMSN0N TN0 TRIM0 LN VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSN0P TN0 TRIMB0 LN NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCN0N TN0 TRIMB0 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCN0P TN0 TRIM0 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSN0N TN0 TRIM0 LN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSN0P TN0 TRIMB0 LN NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCN0N TN0 TRIMB0 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCN0P TN0 TRIM0 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 XCTN1_00 XN TN1_0 cap_cmim w=1.364u l=1.364u
 XCTN1_01 TN1_0 TN1 cap_cmim w=1.364u l=1.364u
-XMSN1N TN1 TRIM1 LN VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSN1P TN1 TRIMB1 LN NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCN1N TN1 TRIMB1 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCN1P TN1 TRIM1 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSN1N TN1 TRIM1 LN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSN1P TN1 TRIMB1 LN NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCN1N TN1 TRIMB1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCN1P TN1 TRIM1 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 XCTN2_00 XN TN2 cap_cmim w=1.364u l=1.364u
-XMSN2N TN2 TRIM2 LN VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSN2P TN2 TRIMB2 LN NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCN2N TN2 TRIMB2 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCN2P TN2 TRIM2 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSN2N TN2 TRIM2 LN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSN2P TN2 TRIMB2 LN NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCN2N TN2 TRIMB2 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCN2P TN2 TRIM2 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 XCTN3_00 XN TN3 cap_cmim w=1.364u l=1.364u
 XCTN3_10 XN TN3 cap_cmim w=1.364u l=1.364u
-XMSN3N TN3 TRIM3 LN VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSN3P TN3 TRIMB3 LN NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCN3N TN3 TRIMB3 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCN3P TN3 TRIM3 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSN3N TN3 TRIM3 LN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSN3P TN3 TRIMB3 LN NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCN3N TN3 TRIMB3 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCN3P TN3 TRIM3 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 XCTN4_00 XN TN4 cap_cmim w=1.364u l=1.364u
 XCTN4_10 XN TN4 cap_cmim w=1.364u l=1.364u
 XCTN4_20 XN TN4 cap_cmim w=1.364u l=1.364u
 XCTN4_30 XN TN4 cap_cmim w=1.364u l=1.364u
-XMSN4N TN4 TRIM4 LN VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.1 MOhm to 0.55 V: ron_nmos slow_cold L=0.5u, 18 kOhm um
-XMSN4P TN4 TRIMB4 LN NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ under 0.15 MOhm from 0.6 V: ron_pmos slow_cold L=0.18u, 44 kOhm um
-XMCN4N TN4 TRIMB4 VCM VSS sg13_lv_nmos w=0.3u l=0.5u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ 22 kOhm at 0.45 V: ron_nmos slow_cold L=0.5u
-XMCN4P TN4 TRIM4 VCM NW sg13_lv_pmos w=0.3u l=0.18u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ mirrors the set gate
+XMSN4N TN4 TRIM4 LN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
+XMSN4P TN4 TRIMB4 LN NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
+XMCN4N TN4 TRIMB4 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
+XMCN4P TN4 TRIM4 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
 
 .ends cdac

@@ -5,7 +5,7 @@ set -euo pipefail
 
 cd "$(dirname "$0")/.."
 root=$PWD
-work=$root/build/flow
+work=${FLOW_WORK:-${SIGNOFF_DIR:-$root/build}/flow}
 results=$work/results/ihp-sg13g2/sar_ctrl/base
 logs=$work/logs/ihp-sg13g2/sar_ctrl/base
 stdcell_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib

@@ -51,6 +51,16 @@ def test_boundary_error_reads_a_known_transfer():
     assert trim.boundary_error(levels) == pytest.approx(0.5)
 
 
+def test_one_wide_msb_step_barely_moves_the_estimate():
+    print("511 to 512 step 0.36 LSB too wide, every other boundary exact")
+    levels = {code: float(code) for code in range(1, 1024)}
+    for code in range(512, 1024):
+        levels[code] += 0.36
+    error = trim.boundary_error(levels)
+    # Averaged over 31 boundaries the step weighs 0.36 / 31, far below one trim step of about 0.27 LSB.
+    assert error == pytest.approx(0.36 / 31, abs=1e-9)
+
+
 def test_boundary_error_refuses_missing_codes():
     levels = {code: 0.0 for code in range(1, 1024)}
     with pytest.raises(ValueError):

@@ -1,6 +1,7 @@
 * sar_ctrl under d_cosim
 
-* Run from the project root after building build/logic/sar_ctrl.vvp:
+* Build the model and run from the project root:
+*   iverilog -g2012 -o build/sar_ctrl.vvp rtl/sar_ctrl.sv
 *   ngspice -b tests/logic/cosim_smoke.sp
 * The trial and the comparator are behavioural here, because the deck checks
 * the controller's schedule and codes, not the analog blocks.
@@ -15,7 +16,7 @@ vrst rst_n 0 pwl(0 0 2.3u 0 2.305u {supply})
 vsel sel 0 pwl(0 0 20u 0 20.005u {supply})
 
 * Controller
-.model sarctrl d_cosim simulation="ivlng" sim_args=["build/logic/sar_ctrl.vvp"] delay=300p
+.model sarctrl d_cosim simulation="ivlng" sim_args=["build/sar_ctrl.vvp"] delay=300p
 .model logic_in adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
 .model logic_out dac_bridge out_low=0 out_high={supply} t_rise=100p t_fall=100p
 
@@ -48,7 +49,7 @@ bcode code 0 v = (v(dout9) * 512 + v(dout8) * 256 + v(dout7) * 128 + v(dout6) * 
 + + v(dout5) * 32 + v(dout4) * 16 + v(dout3) * 8 + v(dout2) * 4 + v(dout1) * 2 + v(dout0)) / {supply}
 bcomplement mismatch 0 v = abs(v(dp0) + v(dn0) - {supply}) + abs(v(dp9) + v(dn9) - {supply})
 
-.option method=gear
+.option method=gear reltol=1e-4
 .tran 10n 45u
 
 * First result at 17 us and the next two 12 us apart
@@ -60,9 +61,18 @@ bcomplement mismatch 0 v = abs(v(dp0) + v(dn0) - {supply}) + abs(v(dp9) + v(dn9)
 .meas tran track_dn4 find v(dn4) at=5.5u
 .meas tran complement_error find v(mismatch) at=10.5u
 
+* Schedule of the first conversion and the channel latched for the third
+.meas tran trk_top_fall when v(trk_top)={supply / 2} fall=1
+.meas tran trk_fall when v(trk)={supply / 2} fall=1
+.meas tran cmp_en_rise when v(cmp_en)={supply / 2} rise=1
+.meas tran msel_rise when v(msel)={supply / 2} rise=1
+
 .control
 set num_threads=1
 echo expected codes 682 then 682 then 227 on channel 1
+echo expected trk_top to fall at 6 us
+echo expected trk and cmp_en to switch at 7 us
+echo expected msel to rise at 29 us
 .endc
 
 .end

@@ -1,0 +1,67 @@
+# sar10 build and checks
+
+SHELL := /bin/bash
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(CONFIGS))
+
+.PHONY: setup all tables vvp synth flow test pytest signoff convert hold plots clean
+
+all: tables vvp synth
+
+# Python packages of the model and benches
+setup: $(VENV)/bin/pytest
+
+$(VENV)/bin/pytest: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# sizing tables from ngspice
+tables:
+	$(PYTHON) scripts/tables.py
+
+# controller for d_cosim
+vvp: build/sar_ctrl.vvp
+
+build/sar_ctrl.vvp: rtl/sar_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# controller synthesis and layout
+synth: build/synth/sar_ctrl.v
+
+build/synth/sar_ctrl.v: rtl/sar_ctrl.sv
+	mkdir -p build/synth
+	yosys -q -p "read_slang $<; synth -top sar_ctrl; dfflibmap -liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; abc -liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean; write_verilog -noattr $@"
+
+flow:
+	FLOW_WORK=build bash flow/run.sh
+
+# tests and sign-off
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	done; exit $$status
+
+# single runs at one corner
+convert: vvp
+	signoff sim signoff/sar10.toml convert --corner typ
+
+hold:
+	signoff sim signoff/sar10.toml hold --corner fast_hot
+
+plots:
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build spec

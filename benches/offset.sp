@@ -1,0 +1,49 @@
+sar10 comparator offset
+* Keep chgtol far below the charge of a latch node. At the default of 10 fC the
+* step control ignores femtofarad nodes, and the latch can flip at a clock edge.
+.option method=gear reltol=1e-4 chgtol=1e-16
+.param vcm=0.44 span=0.03 cycles=60
+
+* supplies
+Vdd vdd_src 0 {vdd}
+Rdd vdd_src vdd 1
+
+* Ramp the differential input from -span/2 to +span/2, 0.5 mV a cycle.
+* A span of 30 mV covers 6 sigma of the mismatch offset (2.5 mV at typ).
+Vip ip_src 0 pwl(0 {vcm - span/4} 1u {vcm - span/4} {1u + cycles * 1u} {vcm + span/4})
+Rip ip_src inp 1k
+Cip inp 0 1p
+Vin in_src 0 pwl(0 {vcm + span/4} 1u {vcm + span/4} {1u + cycles * 1u} {vcm - span/4})
+Rin in_src inn 1k
+Cin inn 0 1p
+
+* clock and enable
+Vclk clk 0 pulse({vdd} 0 0.5u 5n 5n 495n 1u)
+Ven en 0 {vdd}
+
+* comparator with an input of the logic as its load
+Xc inp inn clk en out vdd 0 comp
+Cout out 0 5f
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(out) v(vdd) i(Vdd)
+tran 0.5n 62u 0 2n
+
+* find the first decision that sets OUT
+let mid = v(vdd)[0] / 2
+meas tran t_flip when v(out)=mid rise=1 td=1.5u
+
+* Read the input just before that decision starts, since kickback disturbs it during evaluation.
+let t_input = floor((t_flip - 0.5e-6) / 1e-6) * 1e-6 + 0.5e-6 - 1e-9
+meas tran vp_flip find v(inp) at=t_input
+meas tran vn_flip find v(inn) at=t_input
+let offset_mv = (vp_flip - vn_flip) * 1e3
+echo "offset_mv = $&offset_mv"
+
+* average supply power, every cycle a decision
+meas tran supply_current avg i(Vdd) from=2u to=60u
+let comp_power_uw = -supply_current * v(vdd)[0] * 1e6
+echo "comp_power_uw = $&comp_power_uw"
+.endc
+.end
