@@ -19,10 +19,15 @@ CYCLES = 12
 FIRST_TRACK = 4.5e-6
 TEST_CODES = [20, 150, 333, 511, 512, 700, 888, 1003]
 TEMPERATURE_CODES = {333, 700}
-WARM_UP_CODE = 511
+# Split the inputs into runs of two conversions that go in parallel, one ngspice thread each.
+# The second of each pair follows a large step of the DAC, or a change of channel.
+GROUPS = [[1003, 20], [150, 888], [333, 512], [700, 511]]
 VREF = 0.9
 VCM = VREF / 2
 READ_DELAY = 0.3e-6
+# Hold both channels at zero input and SEL low through the operating point, and apply the first
+# input during reset. From some full-scale inputs the operating point does not converge.
+FIRST_INPUT = 1e-6
 # The print step is also the largest time step, so it bounds the run time through the quiet hold phases.
 STEP = 10e-9
 
@@ -34,8 +39,8 @@ def differential(code):
 def schedule(codes):
     """(time, sense Vd, temperature Vd, SEL) steps: each input is set six cycles before its track cycle."""
     steps = []
-    for index, code in enumerate([WARM_UP_CODE] + list(codes)):
-        start = 0.0 if index == 0 else FIRST_TRACK + CYCLES * PERIOD * index - 6 * PERIOD
+    for index, code in enumerate(codes):
+        start = FIRST_INPUT if index == 0 else FIRST_TRACK + CYCLES * PERIOD * index - 6 * PERIOD
         wanted, other = differential(code), -differential(code)
         if code in TEMPERATURE_CODES:
             steps.append((start, other, wanted, 1))
@@ -58,11 +63,11 @@ def pwl(points, edge=5e-9):
 
 
 def stop_time(count):
-    return FIRST_TRACK + CYCLES * PERIOD * (count + 1) + READ_DELAY + 0.4e-6
+    return FIRST_TRACK + CYCLES * PERIOD * count + READ_DELAY + 0.4e-6
 
 
-def deck(header, netlist, word, vdd, codes, measures):
-    steps = schedule(codes)
+def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
+    steps = [(0.0, 0.0, 0.0, 0)] + schedule(codes)
     stop = stop_time(len(codes))
     sense = [(time, vd) for time, vd, _, _ in steps]
     temperature = [(time, vd) for time, _, vd, _ in steps]
@@ -109,7 +114,7 @@ def deck(header, netlist, word, vdd, codes, measures):
         ".control",
         f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) i(vdd) i(vref)",
         f"tran {STEP:.3g} {stop:.9g}",
-        f"wrdata codes.txt v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}",
+        f"wrdata {stem}_codes.txt v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}",
         *measures,
         ".endc",
         ".end",
@@ -149,20 +154,31 @@ def extremes(stop):
     return [f"meas tran {node}_{kind} {kind} v(xdut.{node}) {window}" for node in ("lp", "ln") for kind in ("min", "max")]
 
 
-def simulate(folder, text, names, stem="convert"):
-    """Run a deck and return the measures asked for; any error or missing measure raises."""
+def start(folder, text, stem):
+    """Write a deck and start ngspice on it in the background."""
     path = Path(folder) / f"{stem}.sp"
     path.write_text(text)
     print(f"running {path.name}", flush=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / f"{stem}.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", done.stdout):
-        raise RuntimeError(f"ngspice failed on {path}; see {stem}.log")
-    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout)}
+    log = open(Path(folder) / f"{stem}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+
+
+def finish(folder, process, names, stem):
+    """Wait for a run and return the measures asked for; any error or missing measure raises."""
+    process.wait()
+    output = (Path(folder) / f"{stem}.log").read_text()
+    if process.returncode or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", output):
+        raise RuntimeError(f"ngspice failed on {stem}.sp; see {stem}.log")
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", output)}
     missing = [name for name in names if name not in found]
     if missing:
         raise RuntimeError(f"the measures {', '.join(missing)} failed; see {stem}.log")
     return {name: found[name] for name in names}
+
+
+def simulate(folder, text, names, stem="convert"):
+    """Run one deck to the end."""
+    return finish(folder, start(folder, text, stem), names, stem)
 
 
 def model_codes(folder, word):
@@ -177,17 +193,33 @@ def model_codes(folder, word):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     from benches import trimsearch
     word = trimsearch.word_at_trim_conditions(folder)
     print(f"trim word {word}", flush=True)
-    count = len(TEST_CODES) + 1
+
+    # Convert the inputs in parallel runs
     names = ["lp_min", "lp_max", "ln_min", "ln_max"]
-    found = simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], word, vdd, TEST_CODES,
-                                  extremes(stop_time(len(TEST_CODES)))), names)
-    codes = read_codes(folder / "codes.txt", vdd, count)[1:]
+    runs = []
+    for index, group in enumerate(GROUPS):
+        stem = f"convert_{index}"
+        text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))), stem)
+        runs.append((group, stem, start(folder, text, stem)))
+    found = {"lp_min": np.inf, "ln_min": np.inf, "lp_max": -np.inf, "ln_max": -np.inf}
+    converted = {}
+    for group, stem, process in runs:
+        values = finish(folder, process, names, stem)
+        for name, value in values.items():
+            found[name] = min(found[name], value) if name.endswith("min") else max(found[name], value)
+        converted.update(zip(group, read_codes(folder / f"{stem}_codes.txt", vdd, len(group))))
+    if sorted(converted) != sorted(TEST_CODES):
+        raise RuntimeError("the runs did not cover the eight test inputs")
+    codes = [converted[code] for code in TEST_CODES]
     for code, got in zip(TEST_CODES, codes):
         print(f"input at code {code}: converted {got}", flush=True)
     print(f"code_error_lsb = {worst_error(codes, TEST_CODES)}")
+
+    # Compare with the model
     model, production_word = model_codes(folder, word)
     print("model codes " + " ".join(map(str, model)), flush=True)
     print(f"model_delta_lsb = {worst_error(model, codes)}")

@@ -12,35 +12,49 @@ sys.path.insert(0, str(ROOT))
 
 from benches import convert  # noqa: E402
 
-CODES = [20, 511, 888, 333]
+GROUPS = [[20, 511], [888, 333]]
 MID_WORD = 16
-
-
-def controller_uw():
-    done = subprocess.run(["bash", "benches/ctrl_power.sh"], cwd=ROOT, capture_output=True, text=True)
-    print(done.stdout, end="", flush=True)
-    found = re.findall(r"(?m)^ctrl_power_uw\s*=\s*(\S+)", done.stdout)
-    if done.returncode or not found:
-        raise RuntimeError(f"the controller power run failed:\n{done.stderr[-1500:]}")
-    return float(found[-1])
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    start = convert.FIRST_TRACK + convert.CYCLES * convert.PERIOD
-    stop = start + convert.CYCLES * convert.PERIOD * len(CODES)
-    window = f"from={start:.9g} to={stop:.9g}"
-    measures = [f"meas tran vdd_current avg i(vdd) {window}", f"meas tran vref_current avg i(vref) {window}"]
-    text = convert.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], MID_WORD, vdd, CODES, measures)
-    found = convert.simulate(folder, text, ["vdd_current", "vref_current"], stem="power")
-    supply_uw = -found["vdd_current"] * vdd * 1e6
-    reference_uw = -found["vref_current"] * convert.VREF * 1e6
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # Route the controller while the converter runs
+    print("starting the controller power run", flush=True)
+    controller_log = folder / "controller.log"
+    with open(controller_log, "w") as log:
+        controller = subprocess.Popen(["bash", "benches/ctrl_power.sh"], cwd=ROOT, stdout=log,
+                                      stderr=subprocess.STDOUT, text=True)
+
+    # Average currents over whole conversions, two runs in parallel
+    names = ["vdd_current", "vref_current"]
+    runs = []
+    for index, group in enumerate(GROUPS):
+        window = f"from={convert.FIRST_TRACK:.9g} to={convert.FIRST_TRACK + convert.CYCLES * convert.PERIOD * len(group):.9g}"
+        measures = [f"meas tran vdd_current avg i(vdd) {window}", f"meas tran vref_current avg i(vref) {window}"]
+        stem = f"power_{index}"
+        text = convert.deck(header, netlist, MID_WORD, vdd, group, measures, stem)
+        runs.append((stem, convert.start(folder, text, stem)))
+    found = [convert.finish(folder, process, names, stem) for stem, process in runs]
+    supply_uw = -sum(run["vdd_current"] for run in found) / len(found) * vdd * 1e6
+    reference_uw = -sum(run["vref_current"] for run in found) / len(found) * convert.VREF * 1e6
     if supply_uw <= 0 or reference_uw <= 0:
         raise RuntimeError("a supply delivered no power, so the sources are wired wrong")
-    logic_uw = controller_uw()
+
+    # Controller from OpenSTA
+    controller.wait()
+    output = controller_log.read_text()
+    print(output, end="", flush=True)
+    figures = re.findall(r"(?m)^ctrl_power_uw\s*=\s*(\S+)", output)
+    if controller.returncode or not figures:
+        raise RuntimeError("the controller power run failed; see controller.log")
+    logic_uw = float(figures[-1])
+
     print(f"supply_uw = {supply_uw:.3f}")
     print(f"reference_uw = {reference_uw:.3f}")
+    print(f"controller_uw = {logic_uw:.3f}")
     print(f"total_uw = {supply_uw + reference_uw + logic_uw:.3f}")
 
 

@@ -51,10 +51,22 @@ def test_inputs_sit_at_code_centres():
 
 def test_temperature_channel_takes_its_codes():
     steps = convert.schedule(convert.TEST_CODES)
-    selected = [code for code, step in zip([convert.WARM_UP_CODE] + convert.TEST_CODES, steps) if step[3]]
+    selected = [code for code, step in zip(convert.TEST_CODES, steps) if step[3]]
     assert selected == [333, 700]
-    for code, (_, sense, temperature, select) in zip([convert.WARM_UP_CODE] + convert.TEST_CODES, steps):
+    for code, (_, sense, temperature, select) in zip(convert.TEST_CODES, steps):
         wanted = temperature if select else sense
         other = sense if select else temperature
         assert wanted == pytest.approx(convert.differential(code))
         assert other == pytest.approx(-convert.differential(code))
+
+
+def test_inputs_change_six_cycles_before_their_track_cycle():
+    steps = convert.schedule([20, 1003])
+    assert steps[0][0] == pytest.approx(convert.FIRST_INPUT)
+    assert convert.FIRST_INPUT < convert.FIRST_TRACK
+    assert steps[1][0] == pytest.approx(convert.FIRST_TRACK + 12e-6 - 6e-6)
+
+
+def test_runs_cover_every_input_once():
+    flat = [code for group in convert.GROUPS for code in group]
+    assert sorted(flat) == sorted(convert.TEST_CODES)

@@ -1,0 +1,95 @@
+# sar10
+
+sar10 is a 10-bit, 83.3 kS/s, fully differential charge-redistribution SAR ADC hard macro in IHP SG13G2, made for the readout chip of a MEMS accelerometer. One converter serves the differential sense channel (INP, INN) and a temperature input (TP, TN), chosen by SEL. The input is sampled on the bottom plates of the MSB sub-arrays of two split cap_cmim arrays, one for each side. A PMOS-input StrongARM comparator resolves one bit per cycle of the 1 MHz clock under a synchronous SystemVerilog controller, so a conversion takes 12 cycles.
+
+What sets the design apart is the trimmed bridge. Each side joins its two 5-bit sub-arrays by one unit capacitor in parallel with a 5-bit bank of fractional capacitors, switched by CMOS transmission gates from the static TRIM pins. The bank's mid-code (16) cancels the parasitic capacitance on the bridge node, and its range of about ±3.9 LSB in steps under 0.3 LSB takes out the boundary error left by processing, so that DNL stays under 0.75 LSB after a production trim.
+
+```
+ INP,INN ─┐                          VBP,VBN          BP[11:0], BN[11:0]
+ TP,TN ───┴── inmux ─────────────── drvs x12 ─┐
+              (on in track)         drv  x12 ─┴── cdac: MSB array ─ bridge + bank ─ LSB array
+                                                      │ XP,XN            │ LP,LN
+ TRIM[4:0] ── trimbuf ── bank gates                   ├── topsw ── VCM ── vcmgen ── VREF
+                                                      └── comp ── CMP ──┐
+ CLK, RST_N, SEL ── sar_ctrl (d_cosim in ngspice) ◄──────────────────────┘
+                    ├─ TRK, TRK_TOP, CMP_EN, MSEL, DP[9:0], DN[9:0] ── kit buffers ── drivers, mux, switches
+                    └─ DOUT[9:0], DCH, EOC
+```
+
+## Results
+
+Every figure below comes from the run named beside it. "Schematic" means ngspice on the transistor schematics of the blocks with estimated wire loads, "model" means the Python charge model with parameters taken from block simulations at the same corner, and "RTL" or "routed" means the controller alone. No block is drawn yet, so no figure comes from an extracted layout.
+
+RESULTS_TABLE
+
+The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet, mainly the drawn and extracted capacitor array.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the OSDI models of the PDK and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11, and the sign-off command `signoff`, which the project needs and does not contain.
+
+Set up the Python packages and run one conversion testbench at typ (eight DC inputs on the whole converter):
+
+```
+make setup vvp
+make convert
+```
+
+Run the tests and the whole sign-off, as CI does:
+
+```
+make test
+```
+
+`make test` runs pytest and then `signoff run` on every configuration in `signoff/`. `bash .ci/run` does the same on a fresh machine, after it installs what it needs.
+
+Other targets: `make tables` regenerates the sizing tables from ngspice, `make synth` synthesises the controller, `make flow` takes it through the stock OpenROAD flow, and `make hold` runs the top-plate leakage testbench at fast_hot.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, ground |
+| VREF | reference | 0.9 V, the only source of the drivers and of VCM |
+| INP, INN | analog in | sense channel, 0 to 0.9 V each |
+| TP, TN | analog in | temperature channel, 0 to 0.9 V each |
+| CLK | in | 1 MHz clock |
+| RST_N | in | asynchronous active-low reset, returns the converter to track |
+| SEL | in | 0 for the sense channel, 1 for temperature, taken at the next track cycle |
+| TRIM[4:0] | in | static trim word, 16 is mid-code |
+| DOUT[9:0] | out | offset binary result, code = floor(Vd / LSB) + 512, clamped to 0 and 1023 |
+| DCH | out | channel of DOUT |
+| EOC | out | one-cycle strobe when DOUT and DCH change |
+
+One LSB is 2 VREF / 1024 = 1.758 mV.
+
+## Trim
+
+The trim word is found once for each part at 1.2 V and 27 C, and held over supply and temperature. The production procedure reads only output codes. It measures the widths of the codes around all 31 sub-array boundaries, takes the mean over the boundaries of width(32k - 1) divided by the mean width of codes 32k - 2, 32k and 32k + 1, less one, and searches the word by secant steps from 16 in at most eight such reads. Averaging over 31 boundaries keeps a single wide MSB step (such as 511 to 512) from pulling the word away from the best mean boundary error. The model trims each of its mismatch draws this way. The transistor benches use the static search on V(0), V(31) and V(992) of the DAC, and convert prints both words.
+
+## Verification
+
+| Testbench | Kind | What it does |
+|---|---|---|
+| convert | command | trim search on the static DAC, then the whole converter on eight DC inputs (codes 20, 150, 333, 511, 512, 700, 888, 1003), then the model on the same inputs |
+| track | deck | error of the sampled input after a full-scale step and after steps to mid-scale from codes 1003 and 20 |
+| dacstatic | command | drivers and array as a transient with the real track and hold times, every trim word |
+| noise | deck | .noise of the comparator at its integration bias, plus kT/C |
+| offset | deck | slow ramp across the comparator, 30 mismatch samples |
+| power | command | four conversions on transistors, plus OpenSTA on the routed controller |
+| model | command | array extracted by AC runs at the corner, then 200 trimmed mismatch draws |
+| hold | deck | leakage of X through the off top-plate switch, X 0.42 V below VCM for 3 us |
+| logic, reset | command | self-checking SystemVerilog testbench, and the reset test in Icarus |
+| flow | command | stock OpenROAD flow of the controller, with slack at the slow and fast corners |
+
+The controller runs in ngspice as d_cosim under Icarus, and its outputs reach the analog blocks through the PDK's standard cells at transistor level. Every input of a testbench is fed through a real source: analog inputs through 1 kOhm with 1 pF at the pin, VREF through 50 Ohm, VDD through 1 Ohm, and logic inputs with 5 ns edges.
+
+Two faults are planted in copies of the project and must be caught: the controller's result register taking the last trial word instead of the last decision (caught by the logic testbench), and the comparator's input pair drawn at a tenth of its width (caught by the noise row at fast_hot).
+
+RUN_TIMES
+
+## Documents
+
+- `doc/design_review.rst` holds the design review of the plan: each failing case, its severity, its fix and the testbench that covers it.
+- `doc/failures/` holds a short note on each design failure met so far, with its cause and fix.
+- `tables/` holds the gm/ID, on-resistance and inverter delay tables that the sizes come from, generated by `scripts/tables.py`.
