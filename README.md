@@ -28,10 +28,10 @@ The sign-off command `signoff` judges these rows against the specification's lim
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the OSDI models of the PDK and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11, and the sign-off command `signoff`, which the project needs and does not contain.
 
-Set up the Python packages and run one conversion testbench at typ (eight DC inputs on the whole converter):
+Set up the Python packages, then build the controller and run the conversion testbench at typ (eight DC inputs on the whole converter, about 13 minutes on four cores):
 
 ```
-make setup vvp
+make setup
 make convert
 ```
 
