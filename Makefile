@@ -61,7 +61,7 @@ hold:
 	signoff sim signoff/sar10.toml hold --corner fast_hot
 
 plots:
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py build/signoff/sar10/spec/dacstatic/typ/command.log typ
 
 clean:
 	rm -rf build spec

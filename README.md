@@ -20,7 +20,34 @@ What sets the design apart is the trimmed bridge. Each side joins its two 5-bit 
 
 Every figure below comes from the run named beside it. "Schematic" means ngspice on the transistor schematics of the blocks with estimated wire loads, "model" means the Python charge model with parameters taken from block simulations at the same corner, and "RTL" or "routed" means the controller alone. No block is drawn yet, so no figure comes from an extracted layout.
 
-RESULTS_TABLE
+The figures come from one whole sign-off run, `signoff run signoff/sar10.toml` on the sources of this revision (8 cores, fixed seeds), unless the Run column names another.
+
+| Row | Limit | typ | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| 8 DC inputs, worst code error (dc_typical) | at most 1 LSB | 0 | | | schematic |
+| the same at every corner (dc_corners) | at most 2 LSB | 0 | 0 | 1 | schematic, pending the extracted array |
+| track settling, worst of three steps | at most 0.5 LSB | | 0.012 | | schematic |
+| boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.054 | 0.080 | 0.064 | schematic, pending the extracted array |
+| boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.054 | 0.080 | 0.064 | schematic, pending the extracted array |
+| trim range | at least 3 LSB | 3.89 | 3.86 | 3.88 | schematic |
+| trim step | at most 0.3 LSB | 0.285 | 0.281 | 0.291 | schematic |
+| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.701 | 0.680 | 0.727 | model |
+| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.392 | 0.378 | 0.408 | model |
+| input-referred noise (kT/C and comparator .noise) | at most 0.70 mV rms | 0.297 | 0.207 | 0.385 | schematic, estimate from .noise |
+| power at 1.2 V, 27 C | at most 6 uW | 4.16 | | | schematic and routed controller |
+| model codes against transistor codes | within 1 LSB | 0 | 0 | 1 | model and schematic |
+| SNDR, worst draw (stretch) | at least 56 dB | 59.4 | 59.9 | 58.7 | model |
+| comparator offset, sigma of 30 draws (reported) | none | 2.52 mV | | | schematic |
+| controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
+| controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.272 ns, 0.115 ns | | | routed |
+
+The mid-code and trimmed boundary errors are equal because every draw and corner chose the mid-code word 16. In those draws the worst single boundary step, which no trim reaches, was 0.60 LSB (printed by dacstatic, not a row). Power splits into 0.27 uW from VDD, 0.62 uW from VREF and 3.27 uW for the controller, which is over the plan's 2.0 uW line (see the note on controller power). At fast_hot, codes 20 and 1003 convert to 21 and 1002, because X leaks toward VCM through the off top-plate switches. `make hold` (schematic, fast_hot) gives 0.29 nA of leakage from X held 0.42 V below VCM, which is 0.22 LSB over 3 us.
+
+![Boundary error against trim word at typ](doc/plots/trim_typ.png)
+
+![DNL and INL of the worst trimmed draw](doc/plots/dnl_inl_model.png)
+
+`make plots` draws the first plot from the nominal dacstatic run at typ of the last sign-off run, and the second from the model with the plan's parameters (74.6 fF unit, five units of C_extra, 0.7 fF bank step), using the same seed as the model testbench.
 
 The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet, mainly the drawn and extracted capacitor array.
 
@@ -86,7 +113,9 @@ The controller runs in ngspice as d_cosim under Icarus, and its outputs reach th
 
 Two faults are planted in copies of the project and must be caught: the controller's result register taking the last trial word instead of the last decision (caught by the logic testbench), and the comparator's input pair drawn at a tenth of its width (caught by the noise row at fast_hot).
 
-RUN_TIMES
+## Run time
+
+A whole sign-off run took 44 minutes of wall time and 314 CPU-minutes on 8 cores, against the plan's 30 minutes. The longest testbench is convert: its four runs of two conversions take 12 to 13 CPU-minutes each, so eight conversions cost about 50 CPU-minutes at each corner, five times the plan's budget of 10 minutes on one thread. The note on the converter's run time gives the cause and what was tried.
 
 ## Documents
 
