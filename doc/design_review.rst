@@ -79,4 +79,5 @@ limit of the specification was eased.
        with this procedure.
      - pytest (tests/test_model.py) on the estimator, the model bench's 200 draws (dnl, inl), and convert,
        which prints the word of the static search on transistors (trim_word) beside the word that the
-       production procedure picks on the model of the same corner (model_trim_word).
+       production procedure picks on the model of the same corner (model_trim_word). Both are 16 at every
+       corner of the sign-off run.

@@ -18,9 +18,7 @@ What sets the design apart is the trimmed bridge. Each side joins its two 5-bit 
 
 ## Results
 
-Every figure below comes from the run named beside it. "Schematic" means ngspice on the transistor schematics of the blocks with estimated wire loads, "model" means the Python charge model with parameters taken from block simulations at the same corner, and "RTL" or "routed" means the controller alone. No block is drawn yet, so no figure comes from an extracted layout.
-
-The figures come from one whole sign-off run, `signoff run signoff/sar10.toml` on the sources of this revision (8 cores, fixed seeds), unless the Run column names another.
+The figures in this section come from one whole sign-off run, `signoff run signoff/sar10.toml`, on the sources of this revision with fixed seeds, unless the text names another run. In the Source column, "schematic" means ngspice on the transistor schematics of the blocks with estimated wire loads, "model" means the Python charge model with parameters taken from AC runs of the array and the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. No block is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
