@@ -3,6 +3,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -72,8 +73,12 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
     sense = [(time, vd) for time, vd, _, _ in steps]
     temperature = [(time, vd) for time, _, vd, _ in steps]
     select = [(time, vdd * sel) for time, _, _, sel in steps]
-    top = (ROOT / "cells" / "sar10.spice").read_text().replace("$ROOT", str(ROOT))
-    (Path(os.environ.get("SIGNOFF_DIR", ".")) / "sar10_top.spice").write_text(top)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    (folder / "sar10_top.spice").write_text((ROOT / "cells" / "sar10.spice").read_text())
+    controller = ROOT / "build" / "sar_ctrl.vvp"
+    if not controller.is_file():
+        raise FileNotFoundError(f"{controller} is missing; run make vvp")
+    shutil.copyfile(controller, folder / "sar_ctrl.vvp")
     trim = " ".join(f"trim{bit}" for bit in range(5))
     dout = " ".join(f"dout{bit}" for bit in range(10))
     lines = [

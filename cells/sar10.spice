@@ -5,7 +5,9 @@
 Aclock_in [clk_buf rst_buf sel_buf cmp_out] [clk_d rst_d sel_d cmp_d] logic_in
 Actrl [clk_d rst_d sel_d cmp_d] [trk_d trk_top_d cmp_en_d msel_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d dch_d eoc_d] sar_ctrl_model
 Aout [trk_d trk_top_d cmp_en_d msel_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d dch_d eoc_d] [trk_a trk_top_a cmp_en_a msel_a dp9_a dp8_a dp7_a dp6_a dp5_a dp4_a dp3_a dp2_a dp1_a dp0_a dn9_a dn8_a dn7_a dn6_a dn5_a dn4_a dn3_a dn2_a dn1_a dn0_a DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DCH EOC] logic_out
-.model sar_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl.vvp"]
+* Load the compiled controller from the deck's own folder, because ngspice lowercases
+* the path in sim_args and a folder name with capitals is then not found.
+.model sar_ctrl_model d_cosim simulation="ivlng" sim_args=["sar_ctrl.vvp"]
 * Set bridge delays to 10 ps, since XSPICE defaults to 1 ns and the kit's cells add the real edges.
 * Give the input bridge one threshold. Between two thresholds it reports an unknown
 * level, and Icarus takes 0 to x and x to 1 as two rising edges of the clock.
