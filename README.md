@@ -113,7 +113,7 @@ Two faults are planted in copies of the project and must be caught: the controll
 
 ## Run time
 
-A whole sign-off run took 44 minutes of wall time and 314 CPU-minutes on 8 cores, against the plan's 30 minutes. The longest testbench is convert: its four runs of two conversions take 12 to 13 CPU-minutes each, so eight conversions cost about 50 CPU-minutes at each corner, five times the plan's budget of 10 minutes on one thread. The note on the converter's run time gives the cause and what was tried.
+A whole run of `bash .ci/run` on a clean clone took 44 minutes of wall time (2623 s) and 298 CPU-minutes on 8 cores, against the plan's 30 minutes. The longest testbench is convert: its four runs of two conversions take 12 to 13 CPU-minutes each, so eight conversions cost about 50 CPU-minutes at each corner, five times the plan's budget of 10 minutes on one thread. The note on the converter's run time gives the cause and what was tried.
 
 ## Documents
 
