@@ -192,7 +192,7 @@ def model_codes(folder, word):
     (positive, negative), _, _ = draws.trimmed_pair(parameters, word=word)
     _, production_word, _ = draws.trimmed_pair(parameters)
     vd = np.array([differential(code) for code in TEST_CODES])
-    return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2).tolist(), production_word
+    return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2, leak=parameters.leak).tolist(), production_word
 
 
 def main():

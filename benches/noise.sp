@@ -43,10 +43,29 @@ Cout out_t 0 5f
 * corner temperature for kT/C
 Btemp temp_c 0 v=temper
 
+* array probes on supplies of their own, trim word 16, top-plate switches off
+Vpdd pvdd 0 {vdd}
+Vpcm pvcm 0 0.45
+Vptrim0 ptrim0 0 0
+Vptrim4 ptrim4 0 {vdd}
+Xptrim ptrim0 ptrim0 ptrim0 ptrim0 ptrim4 ptrimb0 ptrimb1 ptrimb2 ptrimb3 ptrimb4 pvdd 0 trimbuf
+
+* Probe X with L held at VCM, which keeps every node of the probe on a DC path. A floating L,
+* as in the bit cycles, lowers C_x by about 0.1 %.
+Vcx cxp 0 dc 0.45 ac 1
+Vcxn cxn 0 0.45
+Vclp clp 0 0.45
+Vcln cln 0 0.45
+Vcs csample 0 0
+Xcdac cxp cxn clp cln 0 0 0 0 0 csample csample csample csample csample csample 0 0 0 0 0 0 0 0 0 0 0 0 0 ptrim0 ptrim0 ptrim0 ptrim0 ptrim4 ptrimb0 ptrimb1 ptrimb2 ptrimb3 ptrimb4 pvcm 0 cdac
+Xcwires cxp cxn clp cln 0 cdac_wires
+Xcsw cxp cxn clp cln pvcm 0 pvdd 0 topsw
+Xccomp cxp cxn pvdd 0 ccmp pvdd 0 comp
+
 .control
 set num_threads=1
 * find the integration time: tail on until the latch pair starts to conduct
-save v(xt.rst) v(xt.lp) v(xt.ln) v(xt.dp) v(xt.dn) v(temp_c)
+save v(xt.rst) v(xt.lp) v(xt.ln) v(xt.dp) v(xt.dn) v(temp_c) i(Vcx) i(Vcs)
 tran 0.05n 200n
 let rst_level = v(xt.rst)[0] / 2
 meas tran t_on when v(xt.rst)=rst_level fall=1
@@ -66,11 +85,21 @@ alter Vsp dc = v_mid
 alter Vsn dc = v_mid
 delete all
 
+* capacitance of X and gain to X at 1 MHz
+ac lin 1 1meg 1meg
+let c_x = abs(imag(i(Vcx))) / (2 * pi * 1e6)
+let gain_x = abs(imag(i(Vcs))) / (2 * pi * 1e6) / c_x
+let c_x_pf = c_x * 1e12
+set c_x = "$&c_x"
+set gain_x = "$&gain_x"
+echo "c_x_pf = $&c_x_pf"
+echo "gain_x = $&gain_x"
+
 * This is an estimate from .noise, because ngspice has no periodic noise analysis.
 * The integration acts as a window of length t_int, so the output density is weighted
 * by sinc^2(pi f t_int), whose equivalent noise bandwidth is 1/(2 t_int) for white noise.
-* Refer the result to the input by the gain at 1 MHz rather than by inoise, since the
-* 1 pF at the pin rolls the gain off above 160 MHz and inflates inoise there.
+* Refer the result to the comparator input by the gain at 1 MHz rather than by inoise, since
+* the 1 pF at the pin rolls the gain off above 160 MHz and inflates inoise there.
 * Start at 10 Hz to keep the flicker noise of a long record.
 noise v(outp,outn) Vip dec 40 10 20g
 setplot noise1
@@ -84,9 +113,9 @@ let comp_noise_mv = sqrt(out_var) / gain * 1e3
 let enbw_mhz = 1 / (2 * $t_int) / 1e6
 let white_nv = inoise_spectrum[240] * 1e9
 
-* sampled kT/C of both top plates, differential
-let ktc_noise_mv = sqrt(2 * boltz * $temp_k / 2.6e-12) * 1e3
-let input_noise_mv = sqrt(comp_noise_mv^2 + ktc_noise_mv^2)
+* sampled kT/C of both top plates, differential, then both terms referred from X to the input
+let ktc_noise_mv = sqrt(2 * boltz * $temp_k / $c_x) * 1e3
+let input_noise_mv = sqrt(comp_noise_mv^2 + ktc_noise_mv^2) / $gain_x
 
 echo "enbw_mhz = $&enbw_mhz"
 echo "white_density_nv = $&white_nv"

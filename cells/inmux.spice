@@ -14,21 +14,21 @@ XMtpA temp_b TRK VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 XMtpB temp_b MSEL VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * gate drivers
-XMseN sense sense_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u       ; 35 fF of switch gates in under 0.3 ns, tables/inverter_delay.csv wn=1 slow_cold
-XMseP sense sense_b VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMteN temp temp_b VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMteP temp temp_b VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMseN sense sense_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u     ; 53 fF of switch gates in under 0.3 ns, tables/inverter_delay.csv wn=1 slow_cold
+XMseP sense sense_b VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XMteN temp temp_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMteP temp temp_b VDD VDD sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * sense channel gates
-XMinpN INP sense VBP VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u   ; 7.2 kOhm worst (0.55 V) with the PMOS, tables/ron_*.csv slow_cold L=0.13
-XMinpP INP sense_b VBP VDD sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u   ; 120 Ohm at 0.9 V, the NMOS is off there
-XMinnN INN sense VBN VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
-XMinnP INN sense_b VBN VDD sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u
+XMinpN INP sense VBP VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u   ; 4.8 kOhm worst (0.55 V) with the PMOS, tables/ron_*.csv slow_cold L=0.13, for 4.1 pF of X
+XMinpP INP sense_b VBP VDD sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u   ; 80 Ohm at 0.9 V, the NMOS is off there
+XMinnN INN sense VBN VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMinnP INN sense_b VBN VDD sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 
 * temperature channel gates
-XMtpN TP temp VBP VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
-XMtpP TP temp_b VBP VDD sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u
-XMtnN TN temp VBN VSS sg13_lv_nmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
-XMtnP TN temp_b VBN VDD sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.08p as=7.28p pd=35u ps=43.6u
+XMtpN TP temp VBP VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMtpP TP temp_b VBP VDD sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
+XMtnN TN temp VBN VSS sg13_lv_nmos w=24u l=0.13u ng=6 ad=4.56p as=5.76p pd=26.28u ps=34.88u
+XMtnP TN temp_b VBN VDD sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.12p as=10.32p pd=52.56u ps=61.16u
 
 .ends inmux

@@ -10,13 +10,13 @@ XMoP on on_b VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 * Keep the channels at minimum length and narrow. The kit's lv NMOS has a strong
 * reverse short-channel effect, so 0.13 um gives 2.5 times less off-current per
 * unit of on-conductance than 0.5 um (0.40 against 3.1 nA/um at ff, 85 C, Vds 0.42 V).
-XMxpN XP on VCM VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u   ; 29 kOhm at 0.45 V, tables/ron_nmos.csv slow_cold L=0.13; 0.28 nA off at fast_hot
-XMxpP XP on_b VCM VDD sg13_lv_pmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u   ; pulls a node left above 0.7 V, tables/ron_pmos.csv slow_cold
-XMxnN XN on VCM VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u
-XMxnP XN on_b VCM VDD sg13_lv_pmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u
-XMlpN LP on VCM VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u
-XMlpP LP on_b VCM VDD sg13_lv_pmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u
-XMlnN LN on VCM VSS sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u
-XMlnP LN on_b VCM VDD sg13_lv_pmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMxpN XP on VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   ; 20 kOhm at 0.45 V, tables/ron_nmos.csv slow_cold L=0.13, settles 3.8 pF of X in the track cycle
+XMxpP XP on_b VCM VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   ; pulls a node left above 0.7 V, tables/ron_pmos.csv slow_cold
+XMxnN XN on VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMxnP XN on_b VCM VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMlpN LP on VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMlpP LP on_b VCM VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMlnN LN on VCM VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMlnP LN on_b VCM VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 .ends topsw

@@ -11,6 +11,8 @@ LSB = 2 * VREF / CODES
 MSB_WEIGHTS = np.array([1, 2, 4, 8, 16])
 LSB_WEIGHTS = np.array([1, 2, 4, 8, 16])
 TRACK_LSB_WORD = 16
+VCM = VREF / 2
+PERIOD = 1e-6
 
 
 @dataclass(frozen=True)
@@ -39,12 +41,46 @@ class Side:
     def l_total(self):
         return self.lsb.sum() + self.term + self.bridge + self.l_other
 
+    @property
+    def det(self):
+        return self.x_total * self.l_total - self.bridge ** 2
+
     def response(self):
         """dV(X)/dV for each plate: MSB bits, sampling unit, LSB bits, termination."""
-        det = self.x_total * self.l_total - self.bridge ** 2
-        on_x = np.append(self.msb, self.sample) * self.l_total / det
-        on_l = np.append(self.lsb, self.term) * self.bridge / det
+        on_x = np.append(self.msb, self.sample) * self.l_total / self.det
+        on_l = np.append(self.lsb, self.term) * self.bridge / self.det
         return on_x, on_l
+
+    def response_l(self):
+        """dV(L)/dV for the same plates."""
+        on_x = np.append(self.msb, self.sample) * self.bridge / self.det
+        on_l = np.append(self.lsb, self.term) * self.x_total / self.det
+        return on_x, on_l
+
+    def charge_shift(self, lost_x, lost_l):
+        """Change of V(X) and V(L) when charge lost_x and lost_l has left X and L."""
+        return (-(lost_x * self.l_total + lost_l * self.bridge) / self.det,
+                -(lost_x * self.bridge + lost_l * self.x_total) / self.det)
+
+
+@dataclass(frozen=True)
+class Leak:
+    """Current (A) that leaves a floating top node held at each voltage (V), from a DC run of its switches."""
+
+    volts: tuple
+    x_amps: tuple
+    l_amps: tuple
+
+    def __post_init__(self):
+        volts = np.asarray(self.volts, float)
+        if volts.size < 2 or np.any(np.diff(volts) <= 0):
+            raise ValueError("leakage needs at least two rising voltages")
+        for amps in (self.x_amps, self.l_amps):
+            if np.shape(amps) != volts.shape or not np.all(np.isfinite(amps)):
+                raise ValueError("leakage needs one finite current for each voltage")
+
+    def currents(self, vx, vl):
+        return np.interp(vx, self.volts, self.x_amps), np.interp(vl, self.volts, self.l_amps)
 
 
 def nominal_side(unit, bridge, x_other, l_other):
@@ -56,28 +92,62 @@ def bits_of(codes):
     return (codes[..., None] >> np.arange(BITS)) & 1
 
 
-def top_voltage(side, vin, codes, term_after):
-    """V(X) - VCM after sampling vin and applying codes (offset binary, plate at VREF for a 1)."""
-    on_x, on_l = side.response()
+def plate_steps(vin, codes, term_after):
+    """Plate voltage steps since the sampling instant: MSB bits and sampling unit, LSB bits and termination."""
     bits = bits_of(codes).astype(float)
     track_lsb = bits_of(TRACK_LSB_WORD)[:5].astype(float)
-    msb_step = bits[..., 5:] * VREF - vin[..., None]
-    lsb_step = (bits[..., :5] - track_lsb) * VREF
-    return (msb_step @ on_x[:5] - vin * on_x[5]
-            + lsb_step @ on_l[:5] + term_after * on_l[5])
+    on_x = np.concatenate([bits[..., 5:] * VREF - vin[..., None], -vin[..., None]], axis=-1)
+    on_l = np.concatenate([(bits[..., :5] - track_lsb) * VREF, np.broadcast_to(term_after, vin.shape)[..., None]], axis=-1)
+    return on_x, on_l
 
 
-def convert(positive, negative, vin_p, vin_n, noise=0.0, offset=0.0, rng=None):
-    """SAR conversion of arrays of inputs. noise and offset are in volts at the comparator."""
+def top_voltage(side, vin, codes, term_after):
+    """V(X) - VCM after sampling vin and applying codes (offset binary, plate at VREF for a 1)."""
+    steps_x, steps_l = plate_steps(vin, codes, term_after)
+    on_x, on_l = side.response()
+    return steps_x @ on_x + steps_l @ on_l
+
+
+def node_voltages(side, vin, codes, term_after, lost_x=0.0, lost_l=0.0):
+    """V(X) - VCM and V(L) - VCM, with charge lost_x and lost_l gone from X and L."""
+    steps_x, steps_l = plate_steps(vin, codes, term_after)
+    x_from_x, x_from_l = side.response()
+    l_from_x, l_from_l = side.response_l()
+    shift_x, shift_l = side.charge_shift(lost_x, lost_l)
+    return (steps_x @ x_from_x + steps_l @ x_from_l + shift_x,
+            steps_x @ l_from_x + steps_l @ l_from_l + shift_l)
+
+
+def convert(positive, negative, vin_p, vin_n, noise=0.0, offset=0.0, rng=None, leak=None):
+    """SAR conversion of arrays of inputs. noise and offset are in volts at the comparator.
+
+    With leak (one Leak for both sides, or a pair for P and N), X and L lose charge through their
+    off switches from the first trial on. Each trial holds for one clock period and is decided half
+    a period after it is applied.
+    """
+    leaks = {"p": leak, "n": leak} if leak is None or isinstance(leak, Leak) else dict(zip("pn", leak))
     vin_p, vin_n = np.broadcast_arrays(np.asarray(vin_p, float), np.asarray(vin_n, float))
     code = np.zeros(vin_p.shape, dtype=int)
+    lost = {side: [np.zeros(vin_p.shape), np.zeros(vin_p.shape)] for side in "pn"}
     for bit in range(BITS - 1, -1, -1):
         trial = code | (1 << bit)
-        difference = (top_voltage(positive, vin_p, trial, 0.0)
-                      - top_voltage(negative, vin_n, (CODES - 1) ^ trial, VREF)) + offset
+        arms = {"p": (positive, vin_p, trial, 0.0), "n": (negative, vin_n, (CODES - 1) ^ trial, VREF)}
+        top, drain = {}, {}
+        for name, (side, vin, codes, term_after) in arms.items():
+            vx, vl = node_voltages(side, vin, codes, term_after, *lost[name])
+            if leaks[name] is None:
+                top[name], drain[name] = vx, (0.0, 0.0)
+                continue
+            drain[name] = leaks[name].currents(VCM + vx, VCM + vl)
+            half = [lost[name][node] + drain[name][node] * PERIOD / 2 for node in (0, 1)]
+            top[name], _ = node_voltages(side, vin, codes, term_after, *half)
+        difference = top["p"] - top["n"] + offset
         if noise and rng is not None:
             difference = difference + rng.normal(0.0, noise, vin_p.shape)
         code = np.where(difference > 0, code, trial)
+        if leak is not None:
+            for name in "pn":
+                lost[name] = [lost[name][node] + drain[name][node] * PERIOD for node in (0, 1)]
     return code
 
 

@@ -37,6 +37,8 @@ def main():
     print(f"unit {parameters.unit * 1e15:.2f} fF, bridge {parameters.bridge * 1e15:.2f} fF, "
           f"bank step {parameters.bank[0] * 1e15:.3f} fF, L other {parameters.l_other * 1e15:.1f} fF, "
           f"noise {noise * 1e3:.3f} mV", flush=True)
+    volts, leak_x = parameters.leak.volts, parameters.leak.x_amps
+    print(f"leakage of X at {volts[0]:.2f} V and {volts[-1]:.2f} V: {leak_x[0] * 1e9:.3f} and {leak_x[-1] * 1e9:.3f} nA", flush=True)
     worst, words, _ = draws.run(parameters, DRAWS, SEED, progress=20)
     print(f"trim words from {min(words)} to {max(words)}")
     print(f"dnl_lsb = {worst['dnl']:.4f}")

@@ -14,10 +14,11 @@ VCM = linearity.VCM
 class Parameters:
     """Nominal array of one side, from block simulations at a corner.
 
-    unit: one 7 x 7 um unit (F); bridge: the bridge unit and its fixed parasitic;
+    unit: one array unit (F); bridge: the bridge unit and its fixed parasitic;
     bank: the five trim capacitors; x_other, l_other: all other capacitance from X
     and L to fixed nodes; unit_sigma, bank_sigma: relative mismatch of one unit and
-    of each bank capacitor; noise: input-referred noise (V rms, differential).
+    of each bank capacitor; noise: input-referred noise (V rms, differential);
+    leak: leakage of the floating top nodes (array.Leak), or None.
     """
 
     unit: float
@@ -28,6 +29,7 @@ class Parameters:
     unit_sigma: float
     bank_sigma: tuple
     noise: float = 0.0
+    leak: object = None
 
 
 def side(parameters, rng=None):
@@ -57,7 +59,7 @@ def trimmed_pair(parameters, rng=None, word=None):
     def error_at(chosen):
         arrays = pair(chosen)
         codes = trim.codes_read()
-        levels = trim.levels_of(lambda wanted: linearity.transitions(*arrays, wanted), codes)
+        levels = trim.levels_of(lambda wanted: linearity.transitions(*arrays, wanted, leak=parameters.leak), codes)
         return trim.boundary_error(levels)
 
     if word is None:
@@ -70,12 +72,12 @@ def gain(array):
     return on_x.sum()
 
 
-def sine_codes(positive, negative, noise, rng, cycles=67, samples=4096, amplitude_db=-0.5):
+def sine_codes(positive, negative, noise, rng, cycles=67, samples=4096, amplitude_db=-0.5, leak=None):
     amplitude = 0.9 * 10 ** (amplitude_db / 20)
     phase = 2 * np.pi * cycles * np.arange(samples) / samples
     vd = amplitude * np.sin(phase)
     at_comparator = noise * (gain(positive) + gain(negative)) / 2
-    return convert(positive, negative, VCM + vd / 2, VCM - vd / 2, noise=at_comparator, rng=rng), cycles, samples
+    return convert(positive, negative, VCM + vd / 2, VCM - vd / 2, noise=at_comparator, rng=rng, leak=leak), cycles, samples
 
 
 def run(parameters, draws, seed, progress=None):
@@ -85,9 +87,9 @@ def run(parameters, draws, seed, progress=None):
     words, errors = [], []
     for index in range(draws):
         (positive, negative), word, error_at = trimmed_pair(parameters, rng)
-        levels = linearity.transitions(positive, negative, np.arange(1, CODES))
+        levels = linearity.transitions(positive, negative, np.arange(1, CODES), leak=parameters.leak)
         dnl, inl = linearity.dnl_inl(levels)
-        codes, cycles, samples = sine_codes(positive, negative, parameters.noise, rng)
+        codes, cycles, samples = sine_codes(positive, negative, parameters.noise, rng, leak=parameters.leak)
         worst["dnl"] = max(worst["dnl"], float(np.abs(dnl).max()))
         worst["inl"] = max(worst["inl"], float(np.abs(inl).max()))
         worst["sndr"] = min(worst["sndr"], linearity.sndr_db(codes, cycles, samples))
@@ -100,8 +102,9 @@ def run(parameters, draws, seed, progress=None):
 
 
 def default_parameters():
-    """Plan values at typical, for tests: 74.6 fF unit, C_extra of five units, 0.7 fF bank step."""
-    unit = 74.6e-15
-    bank = tuple(0.7e-15 * 2 ** bit for bit in range(5))
-    bridge = unit + 5 * unit / 31 - 16 * 0.7e-15
-    return Parameters(unit, bridge, bank, 0.25e-12, 4 * unit, 0.01 / 7, tuple(0.01 / np.sqrt(0.47 * 2 ** bit) for bit in range(5)), 0.3e-3)
+    """Design values at typical, for tests: 9 x 9 um unit of 122.9 fF, C_extra of 4.5 units, bank step C_extra / 496."""
+    unit = 122.9e-15
+    step = 4.5 * unit / 496
+    bank = tuple(step * 2 ** bit for bit in range(5))
+    bridge = unit + 4.5 * unit / 31 - 16 * step
+    return Parameters(unit, bridge, bank, 0.25e-12, 3.5 * unit, 0.01 / 9, tuple(0.01 / np.sqrt(0.7 * 2 ** bit) for bit in range(5)), 0.3e-3)

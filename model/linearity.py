@@ -7,18 +7,19 @@ from .array import CODES, LSB, convert
 VCM = 0.45
 
 
-def transitions(positive, negative, codes, offset=0.0, steps=40):
+def transitions(positive, negative, codes, offset=0.0, steps=40, leak=None):
     """Differential input (V) at which the output first reaches each code, by bisection.
 
     A SAR with a fixed array and a noiseless comparator has a monotonic transfer, so
-    bisection on every code at once is exact to 2 V / 2**steps.
+    bisection on every code at once is exact to 2 V / 2**steps. Leakage keeps it monotonic
+    while its charge stays far below one LSB.
     """
     codes = np.asarray(codes)
     low = np.full(codes.shape, -1.2)
     high = np.full(codes.shape, 1.2)
     for _ in range(steps):
         middle = (low + high) / 2
-        code = convert(positive, negative, VCM + middle / 2, VCM - middle / 2, offset=offset)
+        code = convert(positive, negative, VCM + middle / 2, VCM - middle / 2, offset=offset, leak=leak)
         reached = code >= codes
         high = np.where(reached, middle, high)
         low = np.where(reached, low, middle)

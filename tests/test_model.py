@@ -129,3 +129,62 @@ def test_draws_meet_dnl_on_a_few_draws():
     assert worst["dnl"] < 0.75
     assert max(abs(error) for error in errors) < 0.25
     assert all(0 <= word < 32 for word in words)
+
+
+def constant_leak(x_amps, l_amps=0.0):
+    volts = (0.0, 0.9)
+    return array.Leak(volts, (x_amps, x_amps), (l_amps, l_amps))
+
+
+def leak_for_lsb(side, lsb_count):
+    """Current out of X that moves X by lsb_count input LSB over 9.5 periods, up to the last decision."""
+    gain = side.response()[0][:6].sum()
+    volts_per_coulomb = side.l_total / side.det
+    return lsb_count * array.LSB * gain / (9.5 * array.PERIOD * volts_per_coulomb)
+
+
+def test_no_leak_changes_no_code():
+    side = ideal_side()
+    vd = (np.array([20, 333, 511, 700, 1003]) - 511.5) * array.LSB
+    plain = array.convert(side, side, 0.45 + vd / 2, 0.45 - vd / 2)
+    leaky = array.convert(side, side, 0.45 + vd / 2, 0.45 - vd / 2, leak=constant_leak(0.0))
+    assert np.array_equal(plain, leaky)
+
+
+def test_leak_from_each_side_moves_the_code_its_own_way():
+    print("constant leak worth 3 LSB at the last decision, from X of each side")
+    side = ideal_side()
+    # Take codes whose low bits are clear, so that a late shift has room in the last bits.
+    expected = np.array([288, 704])
+    vd = (expected - 511.5) * array.LSB
+    current = leak_for_lsb(side, 3.0)
+
+    def moved(leak):
+        return array.convert(side, side, 0.45 + vd / 2, 0.45 - vd / 2, leak=leak) - expected
+
+    # Charge leaving XP lowers it, which reads as a higher input; leaving XN, a lower one.
+    up = moved((constant_leak(current), None))
+    down = moved((None, constant_leak(current)))
+    assert np.all((up >= 2) & (up <= 4))
+    assert np.all((down <= -2) & (down >= -4))
+    assert np.all(abs(moved((constant_leak(2 * current), None)) - 6) <= 1)
+    assert np.all(moved(constant_leak(current)) == 0)
+
+
+def test_leak_from_l_moves_x_through_the_bridge():
+    side = ideal_side()
+    vd = np.array([(288 - 511.5) * array.LSB])
+    _, shift_l = side.charge_shift(0.0, 1e-15)
+    shift_x, _ = side.charge_shift(0.0, 1e-15)
+    assert shift_x == pytest.approx(-1e-15 * side.bridge / side.det)
+    assert abs(shift_x) < abs(shift_l)
+    # L couples to X through about 1/31 of its own swing, so L needs far more current to move a code.
+    moved = array.convert(side, side, 0.45 + vd / 2, 0.45 - vd / 2, leak=(constant_leak(0.0, 50e-9), None))
+    assert moved[0] > 288
+
+
+@pytest.mark.parametrize("volts, amps", [((0.0,), (1e-9,)), ((0.5, 0.1), (0.0, 0.0)), ((0.0, 0.9), (0.0, float("nan"))),
+                                         ((0.0, 0.9), (0.0,))])
+def test_leak_refuses_a_garbled_table(volts, amps):
+    with pytest.raises(ValueError):
+        array.Leak(volts, amps, amps)
