@@ -17,7 +17,7 @@ from model import array, draws, extract  # noqa: E402
 
 PERIOD = 1e-6
 CYCLES = 12
-FIRST_TRACK = 4.5e-6
+FIRST_TRACK = 3.5e-6
 TEST_CODES = [20, 150, 333, 511, 512, 700, 888, 1003]
 TEMPERATURE_CODES = {333, 700}
 # Split the inputs into runs of two conversions that go in parallel, one ngspice thread each.
@@ -25,12 +25,16 @@ TEMPERATURE_CODES = {333, 700}
 GROUPS = [[1003, 20], [150, 888], [333, 512], [700, 511]]
 VREF = 0.9
 VCM = VREF / 2
-READ_DELAY = 0.3e-6
+READ_DELAY = 0.1e-6
 # Hold both channels at zero input and SEL low through the operating point, and apply the first
 # input during reset. From some full-scale inputs the operating point does not converge.
 FIRST_INPUT = 1e-6
-# The print step is also the largest time step, so it bounds the run time through the quiet hold phases.
-STEP = 10e-9
+# Release RST_N after the first rising clock edge, which the controller needs to leave its
+# unknown state, so that the first track cycle starts at FIRST_TRACK.
+RESET_RELEASE = 0.6e-6
+# The print step is also the largest time step. It only bounds the quiet hold phases, since
+# the steps around every clock edge are far shorter.
+STEP = 50e-9
 
 
 def differential(code):
@@ -64,7 +68,7 @@ def pwl(points, edge=5e-9):
 
 
 def stop_time(count):
-    return FIRST_TRACK + CYCLES * PERIOD * count + READ_DELAY + 0.4e-6
+    return FIRST_TRACK + CYCLES * PERIOD * count + READ_DELAY + 0.05e-6
 
 
 def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
@@ -104,7 +108,7 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
         "",
         "* logic inputs",
         f"Vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 - 2.5e-9:.9g} 5n 5n {PERIOD / 2 - 5e-9:.9g} {PERIOD:.9g})",
-        "Vrst rst_n 0 pwl(0 0 2.2u 0 2.205u {vdd})",
+        f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 5e-9:.9g} {{vdd}})",
         f"Vsel sel 0 {pwl(select)}",
     ]
     lines += [f"Vtrim{bit} trim{bit} 0 {vdd * ((word >> bit) & 1):.4g}" for bit in range(5)]
@@ -116,7 +120,13 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
     lines += [f"Cout{bit} dout{bit} 0 10f" for bit in range(10)] + ["Cdch dch 0 10f", "Ceoc eoc 0 10f"]
     lines += [
         "",
+        "* Start the comparator's output latch low. Its two states are equally good at the operating point,",
+        "* and the metastable middle sits on the input bridge's threshold, where the event loop never settles.",
+        f".ic v(xdut.cmp_out)=0 v(xdut.xcomp.outb)={vdd:.4g}",
+        "",
         ".control",
+        "* Restore the default trtol, which ngspice lowers to 1 for XSPICE devices.",
+        "set xtrtol=7",
         f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) i(vdd) i(vref)",
         f"tran {STEP:.3g} {stop:.9g}",
         f"wrdata {stem}_codes.txt v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}",
@@ -170,7 +180,9 @@ def start(folder, text, stem):
 
 def finish(folder, process, names, stem):
     """Wait for a run and return the measures asked for; any error or missing measure raises."""
-    process.wait()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"{stem} used {usage.ru_utime + usage.ru_stime:.1f} s of CPU", flush=True)
     output = (Path(folder) / f"{stem}.log").read_text()
     if process.returncode or re.search(r"(?mi)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", output):
         raise RuntimeError(f"ngspice failed on {stem}.sp; see {stem}.log")
@@ -179,6 +191,20 @@ def finish(folder, process, names, stem):
     if missing:
         raise RuntimeError(f"the measures {', '.join(missing)} failed; see {stem}.log")
     return {name: found[name] for name in names}
+
+
+def in_parallel(folder, runs, names):
+    """Run (key, stem, deck) entries, at most CONVERT_PARALLEL_RUNS at once, and yield (key, stem, measures) in order."""
+    limit = int(os.environ.get("CONVERT_PARALLEL_RUNS", len(runs)))
+    if limit < 1:
+        raise ValueError("CONVERT_PARALLEL_RUNS must be at least 1")
+    waiting, running = list(runs), []
+    while waiting or running:
+        while waiting and len(running) < limit:
+            key, stem, text = waiting.pop(0)
+            running.append((key, stem, start(folder, text, stem)))
+        key, stem, process = running.pop(0)
+        yield key, stem, finish(folder, process, names, stem)
 
 
 def simulate(folder, text, names, stem="convert"):
@@ -209,11 +235,10 @@ def main():
     for index, group in enumerate(GROUPS):
         stem = f"convert_{index}"
         text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))), stem)
-        runs.append((group, stem, start(folder, text, stem)))
+        runs.append((group, stem, text))
     found = {"lp_min": np.inf, "ln_min": np.inf, "lp_max": -np.inf, "ln_max": -np.inf}
     converted = {}
-    for group, stem, process in runs:
-        values = finish(folder, process, names, stem)
+    for group, stem, values in in_parallel(folder, runs, names):
         for name, value in values.items():
             found[name] = min(found[name], value) if name.endswith("min") else max(found[name], value)
         converted.update(zip(group, read_codes(folder / f"{stem}_codes.txt", vdd, len(group))))

@@ -66,18 +66,19 @@ XdrvP11 VDD BP11 VREF VDD VSS drv
 XdrvN11 trk BN11 VREF VDD VSS drv
 
 * sampling slices
-XdrvsP5 pd5 trk VBP BP5 VREF VDD VSS drvs
-XdrvsP6 pd6 trk VBP BP6 VREF VDD VSS drvs
-XdrvsP7 pd7 trk VBP BP7 VREF VDD VSS drvs
-XdrvsP8 pd8 trk VBP BP8 VREF VDD VSS drvs
-XdrvsP9 pd9 trk VBP BP9 VREF VDD VSS drvs
-XdrvsP10 VDD trk VBP BP10 VREF VDD VSS drvs
-XdrvsN5 nd5 trk VBN BN5 VREF VDD VSS drvs
-XdrvsN6 nd6 trk VBN BN6 VREF VDD VSS drvs
-XdrvsN7 nd7 trk VBN BN7 VREF VDD VSS drvs
-XdrvsN8 nd8 trk VBN BN8 VREF VDD VSS drvs
-XdrvsN9 nd9 trk VBN BN9 VREF VDD VSS drvs
-XdrvsN10 VDD trk VBN BN10 VREF VDD VSS drvs
+Xpre trk slice_en slice_enb slice_on slice_onb VDD VSS predriver
+XdrvsP5 pd5 slice_en slice_enb slice_on slice_onb VBP BP5 VREF VDD VSS drvs
+XdrvsP6 pd6 slice_en slice_enb slice_on slice_onb VBP BP6 VREF VDD VSS drvs
+XdrvsP7 pd7 slice_en slice_enb slice_on slice_onb VBP BP7 VREF VDD VSS drvs
+XdrvsP8 pd8 slice_en slice_enb slice_on slice_onb VBP BP8 VREF VDD VSS drvs
+XdrvsP9 pd9 slice_en slice_enb slice_on slice_onb VBP BP9 VREF VDD VSS drvs
+XdrvsP10 VDD slice_en slice_enb slice_on slice_onb VBP BP10 VREF VDD VSS drvs
+XdrvsN5 nd5 slice_en slice_enb slice_on slice_onb VBN BN5 VREF VDD VSS drvs
+XdrvsN6 nd6 slice_en slice_enb slice_on slice_onb VBN BN6 VREF VDD VSS drvs
+XdrvsN7 nd7 slice_en slice_enb slice_on slice_onb VBN BN7 VREF VDD VSS drvs
+XdrvsN8 nd8 slice_en slice_enb slice_on slice_onb VBN BN8 VREF VDD VSS drvs
+XdrvsN9 nd9 slice_en slice_enb slice_on slice_onb VBN BN9 VREF VDD VSS drvs
+XdrvsN10 VDD slice_en slice_enb slice_on slice_onb VBN BN10 VREF VDD VSS drvs
 
 * array, wiring and trim
 Xdac XP XN LP LN BP0 BP1 BP2 BP3 BP4 BP5 BP6 BP7 BP8 BP9 BP10 BP11 BN0 BN1 BN2 BN3 BN4 BN5 BN6 BN7 BN8 BN9 BN10 BN11 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 VCM VSS cdac
