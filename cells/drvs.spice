@@ -14,7 +14,7 @@ XMIN DB D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68
 XMIP DB D VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same table point
 
 * Gate the data with the shared enables, GP = D or not EN and GN = D and EN. The predriver
-* raises EN only after ON and ONB are seen off, and ON only after EN is seen low.
+* raises EN only once ONB is seen high, and closes the switch only once ENB is seen high.
 XMGPN1 GP DB GP1 VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ NAND into 1 fF: inverter_delay slow_cold wn=0.5u, 55 ps into 5 fF
 XMGPN2 GP1 EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same table point
 XMGPP1 GP DB VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same table point

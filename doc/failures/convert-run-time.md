@@ -41,12 +41,14 @@ A larger chgtol is not used. With chgtol 1e-14 and a 50 ns step, the comparator 
 
 The sampling slices share one break-before-make predriver (cells/predriver.spice), which removes 194 transistors. The convert deck sets xtrtol=7, sets the comparator's output latch at the operating point, takes a 50 ns largest step, releases RST_N at 0.6 us so that the first track cycle starts at 3.5 us instead of 4.5 us, and stops 0.15 us after the last EOC instead of 0.7 us. The environment variable CONVERT_PARALLEL_RUNS limits the parallel runs (four by default).
 
-The convert testbench at typ with these changes took 12.7 CPU-minutes in all (four runs of 177 to 187 s, a trim search of 26 s and the model), with every code exact (20, 150, 333, 511, 512, 700, 888, 1003), trim word 16 and model codes equal. LP stays between 0.059 and 0.858 V and LN between 0.072 and 0.917 V, against 0.059 to 0.858 and 0.071 to 0.914 V before. No run at slow_cold or fast_hot was made with these settings.
+The convert testbench at typ with these changes took 12.7 CPU-minutes in all (four runs of 177 to 187 s, a trim search of 26 s and the model), with every code exact (20, 150, 333, 511, 512, 700, 888, 1003), trim word 16 and model codes equal. LP stays between 0.059 and 0.858 V and LN between 0.072 and 0.917 V, against 0.059 to 0.858 and 0.071 to 0.914 V before. The same testbench took 12.5 CPU-minutes at slow_cold and 13.7 at fast_hot, with every code exact at both. The former settings were not run at those two corners, so the earlier fast_hot codes of 21 and 1002 for the inputs 20 and 1003 have no comparison on this revision.
 
 ## Run
 
 ```
 CONVERT_PARALLEL_RUNS=2 /usr/bin/time -v signoff sim signoff/sar10.toml convert --corner typ --out build/signoff/new_typ
 ```
+
+The same command with `--corner slow_cold` and `--corner fast_hot` gave the other two corners, and the former figure of 33.0 CPU-minutes came from it on the previous revision.
 
 The two-conversion rows came from copies of the convert deck for the inputs 1003 and 20 with XP and XN saved, run alone with one ngspice thread each.
