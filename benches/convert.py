@@ -195,6 +195,25 @@ def model_codes(folder, word):
     return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2).tolist(), production_word
 
 
+def selected_groups():
+    """Indices of the groups to run, all of them unless CONVERT_GROUPS lists some (such as 0,2)."""
+    text = os.environ.get("CONVERT_GROUPS", "").strip()
+    if not text:
+        return list(range(len(GROUPS)))
+    chosen = [int(item) for item in text.split(",")]
+    if not chosen or any(index not in range(len(GROUPS)) for index in chosen):
+        raise ValueError(f"CONVERT_GROUPS={text} names no group between 0 and {len(GROUPS) - 1}")
+    return chosen
+
+
+def parallel_runs():
+    """Most ngspice runs at once, from CONVERT_JOBS; by default every group starts together."""
+    count = int(os.environ.get("CONVERT_JOBS", len(GROUPS)))
+    if count < 1:
+        raise ValueError("CONVERT_JOBS must be at least 1")
+    return count
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -205,20 +224,29 @@ def main():
 
     # Convert the inputs in parallel runs
     names = ["lp_min", "lp_max", "ln_min", "ln_max"]
-    runs = []
-    for index, group in enumerate(GROUPS):
-        stem = f"convert_{index}"
-        text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))), stem)
-        runs.append((group, stem, start(folder, text, stem)))
+    chosen, jobs = selected_groups(), parallel_runs()
     found = {"lp_min": np.inf, "ln_min": np.inf, "lp_max": -np.inf, "ln_max": -np.inf}
     converted = {}
-    for group, stem, process in runs:
+    runs = []
+
+    def collect(group, stem, process):
         values = finish(folder, process, names, stem)
         for name, value in values.items():
             found[name] = min(found[name], value) if name.endswith("min") else max(found[name], value)
-        converted.update(zip(group, read_codes(folder / f"{stem}_codes.txt", vdd, len(group))))
+        got = read_codes(folder / f"{stem}_codes.txt", vdd, len(group))
+        converted.update(zip(group, got))
+        print(f"{stem}: inputs {group} converted {got}", flush=True)
+
+    for index in chosen:
+        if len(runs) >= jobs:
+            collect(*runs.pop(0))
+        group, stem = GROUPS[index], f"convert_{index}"
+        text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))), stem)
+        runs.append((group, stem, start(folder, text, stem)))
+    while runs:
+        collect(*runs.pop(0))
     if sorted(converted) != sorted(TEST_CODES):
-        raise RuntimeError("the runs did not cover the eight test inputs")
+        raise RuntimeError(f"the runs covered the inputs {sorted(converted)} only, so no figure is given")
     codes = [converted[code] for code in TEST_CODES]
     for code, got in zip(TEST_CODES, codes):
         print(f"input at code {code}: converted {got}", flush=True)

@@ -60,6 +60,8 @@ make setup
 make convert
 ```
 
+The convert testbench starts its four ngspice runs at once. Set `CONVERT_JOBS=2` to run at most two at a time. `CONVERT_GROUPS=0` runs only the first pair of inputs (1003 and 20), prints its codes and then fails, because a partial run gives no figure.
+
 Run the tests and the whole sign-off, as CI does:
 
 ```
