@@ -44,4 +44,12 @@ XMsN4 outb OUT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u 
 XMsP3 reset1 ln VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same table point
 XMsP4 outb OUT reset1 VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same table point
 
+
+* Clear OUT while the comparator is disabled. Without it the set-reset latch has
+* two stable states at the operating point, and the operating point of the whole
+* converter then flips it between the analog and event-driven passes.
+XMeN enb EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static inverter, light load: inverter_delay typ wn=0.5u, 38 ps into 5 fF
+XMeP enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u $ same table point
+XMsN5 OUT enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ overcomes the two series 0.6 um PMOS of the OUT pull-up at slow_cold
+
 .ends comp
