@@ -8,9 +8,9 @@ The failure is fragile. With the array at its present size (9 x 9 um units), all
 
 ## Cause
 
-d_cosim posts no output during the operating point. Every controller output stays at 0 until the first time step, so the analog operating point is solved with TRK, TRK_TOP and CMP_EN low, a state that the controller never presents once it runs. With CMP_EN low the comparator is held in reset, LP and LN sit at VSS, and the NOR set-reset latch at the output has two stable states and no input that picks one.
+d_cosim posts no output during the operating point. Every controller output stays at 0 until the first time step, so the analog operating point is solved with TRK, TRK_TOP and CMP_EN low, a state that the controller never presents once it runs. With CMP_EN low the comparator is held in reset with both of its latch nodes (lp, ln) at VSS, and the NOR set-reset latch at the output has two stable states and no input that picks one.
 
-ngspice alternates between the analog solution and the event-driven devices until no event output changes. After each analog solution the Newton pass of the next alternation did not converge from it, so the whole ladder ran again and settled the latch in the other state. The bridge of OUT, which has one threshold, then posted a new value at every alternation, and the loop ended at ngspice's limit of alternations (the number of hybrid outputs plus one).
+ngspice alternates between the analog solution and the event-driven devices until no event output changes. After each analog solution the Newton pass of the next alternation did not converge from it, so the whole ladder ran again and settled the latch in the other state. The bridge of OUT, which has one threshold, then posted a new value at every alternation, and the loop ended at ngspice's limit of alternations, 41 here.
 
 ## Fix
 
@@ -28,7 +28,7 @@ With the clear, the operating point needs one ladder at every corner. The runs b
 | ss_bcs_cold | 1 | 1 | dynamic gmin stepping |
 | ff_wcs_hot | 1 | 1 | transient operating point |
 
-Note that gmin and source stepping still fail at the fast corners and at typ, because the top plates and the bank nodes float at the operating point, held only by leakage and the 1 TOhm rshunt. The transient operating point finishes there, and VCM may then start away from VREF / 2 (0.33 V at typ), so it settles through the divider over the first microseconds of reset and track.
+Note that gmin and source stepping still fail at the fast corners and at typ, where the transient operating point finishes the job. The top plates and the bank nodes float at the operating point, held only by leakage and the 1 TOhm rshunt, which is the likely reason. At typ the transient operating point leaves VCM at 0.326 V, and VCM is at 0.421 V at the end of the first track cycle (4.49 us). Before the change, gmin stepping gave VCM at 0.450 V, and it was at 0.471 V at the same instant. Either way VCM settles through its divider over tens of microseconds, so the first conversion samples 20 to 30 mV away from VREF / 2.
 
 ## Run
 
@@ -36,4 +36,6 @@ Note that gmin and source stepping still fail at the fast corners and at typ, be
 CONVERT_JOBS=2 signoff sim doc/crossings/crossings.toml convert --corner fast_hot_low --out build/crossings/fast_hot_low_convert
 ```
 
-The failing run was the same command with `CONVERT_GROUPS=1` on the 7 x 7 um array, before the fix. The table comes from scratch copies of the deck that the testbench writes, with `tran 10n 0.3u`.
+It converted all eight inputs exactly (code_error_lsb = 0, model_delta_lsb = 0, trim word 16). At fast_hot, the run of codes 1003 and 20 that had failed now starts and converts them to 1002 and 20 (`CONVERT_GROUPS=0 signoff sim signoff/sar10.toml convert --corner fast_hot --out build/signoff/fast_hot_convert_g0`).
+
+The failures were reproduced with `ngspice -b` on scratch copies of the decks that the testbench writes at fast_hot_low (trim word 16): the run of codes 150 and 888 in full with the 7 x 7 um array, and the table's runs with their `tran` line cut to `tran 10n 0.3u`. Before the fix, the four runs at fast_hot_low on the 9 x 9 um array started and converted their inputs exactly.
