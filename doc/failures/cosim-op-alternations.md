@@ -36,6 +36,6 @@ Note that gmin and source stepping still fail at the fast corners and at typ, wh
 CONVERT_JOBS=2 signoff sim doc/crossings/crossings.toml convert --corner fast_hot_low --out build/crossings/fast_hot_low_convert
 ```
 
-It converted all eight inputs exactly (code_error_lsb = 0, model_delta_lsb = 0, trim word 16). At fast_hot, the run of codes 1003 and 20 that had failed now starts and converts them to 1002 and 20 (`CONVERT_GROUPS=0 signoff sim signoff/sar10.toml convert --corner fast_hot --out build/signoff/fast_hot_convert_g0`).
+It converted all eight inputs exactly (code_error_lsb = 0, model_delta_lsb = 0, trim word 16). At fast_hot, the run of codes 1003 and 20 that had failed now starts and converts them to 1002 and 20 (`CONVERT_GROUPS=0 signoff sim signoff/sar10.toml convert --corner fast_hot --out build/signoff/fast_hot_convert_g0`). At typ the whole testbench still converts all eight inputs exactly (`CONVERT_JOBS=2 signoff sim signoff/sar10.toml convert --corner typ --out build/signoff/typ_convert`).
 
 The failures were reproduced with `ngspice -b` on scratch copies of the decks that the testbench writes at fast_hot_low (trim word 16): the run of codes 150 and 888 in full with the 7 x 7 um array, and the table's runs with their `tran` line cut to `tran 10n 0.3u`. Before the fix, the four runs at fast_hot_low on the 9 x 9 um array started and converted their inputs exactly.
