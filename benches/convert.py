@@ -120,8 +120,8 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
     lines += [f"Cout{bit} dout{bit} 0 10f" for bit in range(10)] + ["Cdch dch 0 10f", "Ceoc eoc 0 10f"]
     lines += [
         "",
-        "* Start the comparator's output latch low. Its two states are equally good at the operating point,",
-        "* and the metastable middle sits on the input bridge's threshold, where the event loop never settles.",
+        "* Start the comparator's output latch low, where its clear holds it while CMP_EN is low. This",
+        "* keeps Newton away from the latch's metastable middle, which sits on the input bridge's threshold.",
         f".ic v(xdut.cmp_out)=0 v(xdut.xcomp.outb)={vdd:.4g}",
         "",
         ".control",
@@ -193,6 +193,17 @@ def finish(folder, process, names, stem):
     return {name: found[name] for name in names}
 
 
+def selected_groups():
+    """Indices of the groups to run, all of them unless CONVERT_GROUPS lists some (such as 0,2)."""
+    text = os.environ.get("CONVERT_GROUPS", "").strip()
+    if not text:
+        return list(range(len(GROUPS)))
+    chosen = [int(item) for item in text.split(",")]
+    if not chosen or any(index not in range(len(GROUPS)) for index in chosen):
+        raise ValueError(f"CONVERT_GROUPS={text} names no group between 0 and {len(GROUPS) - 1}")
+    return chosen
+
+
 def in_parallel(folder, runs, names):
     """Run (key, stem, deck) entries, at most CONVERT_PARALLEL_RUNS at once, and yield (key, stem, measures) in order."""
     limit = int(os.environ.get("CONVERT_PARALLEL_RUNS", len(runs)))
@@ -218,7 +229,7 @@ def model_codes(folder, word):
     (positive, negative), _, _ = draws.trimmed_pair(parameters, word=word)
     _, production_word, _ = draws.trimmed_pair(parameters)
     vd = np.array([differential(code) for code in TEST_CODES])
-    return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2, leak=parameters.leak).tolist(), production_word
+    return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2).tolist(), production_word
 
 
 def main():
@@ -232,8 +243,8 @@ def main():
     # Convert the inputs in parallel runs
     names = ["lp_min", "lp_max", "ln_min", "ln_max"]
     runs = []
-    for index, group in enumerate(GROUPS):
-        stem = f"convert_{index}"
+    for index in selected_groups():
+        group, stem = GROUPS[index], f"convert_{index}"
         text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))), stem)
         runs.append((group, stem, text))
     found = {"lp_min": np.inf, "ln_min": np.inf, "lp_max": -np.inf, "ln_max": -np.inf}
@@ -241,9 +252,11 @@ def main():
     for group, stem, values in in_parallel(folder, runs, names):
         for name, value in values.items():
             found[name] = min(found[name], value) if name.endswith("min") else max(found[name], value)
-        converted.update(zip(group, read_codes(folder / f"{stem}_codes.txt", vdd, len(group))))
+        got = read_codes(folder / f"{stem}_codes.txt", vdd, len(group))
+        converted.update(zip(group, got))
+        print(f"{stem}: inputs {group} converted {got}", flush=True)
     if sorted(converted) != sorted(TEST_CODES):
-        raise RuntimeError("the runs did not cover the eight test inputs")
+        raise RuntimeError(f"the runs covered the inputs {sorted(converted)} only, so no figure is given")
     codes = [converted[code] for code in TEST_CODES]
     for code, got in zip(TEST_CODES, codes):
         print(f"input at code {code}: converted {got}", flush=True)
