@@ -20,7 +20,7 @@ $(VENV)/bin/pytest: requirements.txt
 	touch $@
 
 # sizing tables from ngspice
-tables:
+tables: setup
 	$(PYTHON) scripts/tables.py
 
 # controller for d_cosim
@@ -43,10 +43,10 @@ flow:
 # tests and sign-off
 test: pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: setup all
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
@@ -54,13 +54,13 @@ signoff: all
 	done; exit $$status
 
 # single runs at one corner
-convert: vvp
+convert: setup vvp
 	signoff sim signoff/sar10.toml convert --corner typ
 
-hold:
+hold: setup
 	signoff sim signoff/sar10.toml hold --corner fast_hot
 
-plots:
+plots: setup
 	$(PYTHON) scripts/plots.py build/signoff/sar10/spec/dacstatic/typ/command.log typ
 
 clean:
