@@ -108,11 +108,10 @@ def top_voltage(side, vin, codes, term_after):
     return steps_x @ on_x + steps_l @ on_l
 
 
-def node_voltages(side, vin, codes, term_after, lost_x=0.0, lost_l=0.0):
+def node_voltages(side, vin, codes, term_after, lost_x=0.0, lost_l=0.0, responses=None):
     """V(X) - VCM and V(L) - VCM, with charge lost_x and lost_l gone from X and L."""
     steps_x, steps_l = plate_steps(vin, codes, term_after)
-    x_from_x, x_from_l = side.response()
-    l_from_x, l_from_l = side.response_l()
+    (x_from_x, x_from_l), (l_from_x, l_from_l) = responses or (side.response(), side.response_l())
     shift_x, shift_l = side.charge_shift(lost_x, lost_l)
     return (steps_x @ x_from_x + steps_l @ x_from_l + shift_x,
             steps_x @ l_from_x + steps_l @ l_from_l + shift_l)
@@ -127,27 +126,28 @@ def convert(positive, negative, vin_p, vin_n, noise=0.0, offset=0.0, rng=None, l
     """
     leaks = {"p": leak, "n": leak} if leak is None or isinstance(leak, Leak) else dict(zip("pn", leak))
     vin_p, vin_n = np.broadcast_arrays(np.asarray(vin_p, float), np.asarray(vin_n, float))
+    sides = {"p": positive, "n": negative}
+    responses = {name: (side.response(), side.response_l()) for name, side in sides.items()}
     code = np.zeros(vin_p.shape, dtype=int)
-    lost = {side: [np.zeros(vin_p.shape), np.zeros(vin_p.shape)] for side in "pn"}
+    lost = {name: (0.0, 0.0) for name in sides}
     for bit in range(BITS - 1, -1, -1):
         trial = code | (1 << bit)
-        arms = {"p": (positive, vin_p, trial, 0.0), "n": (negative, vin_n, (CODES - 1) ^ trial, VREF)}
+        arms = {"p": (vin_p, trial, 0.0), "n": (vin_n, (CODES - 1) ^ trial, VREF)}
         top, drain = {}, {}
-        for name, (side, vin, codes, term_after) in arms.items():
-            vx, vl = node_voltages(side, vin, codes, term_after, *lost[name])
+        for name, (vin, codes, term_after) in arms.items():
+            side = sides[name]
             if leaks[name] is None:
-                top[name], drain[name] = vx, (0.0, 0.0)
+                top[name] = top_voltage(side, vin, codes, term_after)
                 continue
+            vx, vl = node_voltages(side, vin, codes, term_after, *lost[name], responses=responses[name])
             drain[name] = leaks[name].currents(VCM + vx, VCM + vl)
-            half = [lost[name][node] + drain[name][node] * PERIOD / 2 for node in (0, 1)]
-            top[name], _ = node_voltages(side, vin, codes, term_after, *half)
+            top[name] = vx + side.charge_shift(*(current * PERIOD / 2 for current in drain[name]))[0]
         difference = top["p"] - top["n"] + offset
         if noise and rng is not None:
             difference = difference + rng.normal(0.0, noise, vin_p.shape)
         code = np.where(difference > 0, code, trial)
-        if leak is not None:
-            for name in "pn":
-                lost[name] = [lost[name][node] + drain[name][node] * PERIOD for node in (0, 1)]
+        for name, currents in drain.items():
+            lost[name] = tuple(charge + current * PERIOD for charge, current in zip(lost[name], currents))
     return code
 
 

@@ -6,7 +6,11 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import draws, extract
+# Keep numpy on one thread, since sign-off runs several testbenches side by side.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+from . import draws, extract  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DRAWS = 200
