@@ -4,12 +4,13 @@ SHELL := /bin/bash
 VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(CONFIGS))
 
-.PHONY: setup all tables vvp synth flow test pytest signoff convert hold plots clean
+.PHONY: setup all tables vvp synth layout layout-png flow test pytest signoff convert hold plots clean
 
-all: tables vvp synth
+all: tables vvp synth layout
 
 # Python packages of the model and benches
 setup: $(VENV)/bin/pytest
@@ -36,6 +37,13 @@ synth: build/synth/sar_ctrl.v
 build/synth/sar_ctrl.v: rtl/sar_ctrl.sv
 	mkdir -p build/synth
 	yosys -q -p "read_slang $<; synth -top sar_ctrl; dfflibmap -liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; abc -liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean; write_verilog -noattr $@"
+
+# capacitor core layout and its picture
+layout:
+	$(VENV)/bin/python layout/cdac.py --out build/layout/cdac.gds
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py
 
 flow:
 	FLOW_WORK=build bash flow/run.sh
