@@ -55,7 +55,8 @@ limit of the specification was eased.
        configuration of kind models simulates the schematic and nothing gates DRC or LVS of the core.
      - cdac gets its own configuration of kind analog and its layout key in the top configuration once
        it is drawn. Until then the three rows stay on the pending list.
-     - Open: the drawn core, its configuration and its layout fault are listed as pending.
+     - signoff/cdac.toml: DRC, LVS, extraction, the array row and the layout fault on the drawn core.
+       The layout key of cdac in sar10.toml is still pending.
    * - R6
      - minor
      - Ten draws at typ with a perfect trim. The mean boundary error stays under 0.04 LSB, but the worst

@@ -70,7 +70,6 @@ SPINE = ["VSS", "NW", "VCM", "TRIM0", "TRIMB0", "TRIM1", "TRIMB1", "TRIM2", "TRI
          "TRIM3", "TRIMB3", "TRIM4", "TRIMB4"]
 SPINE_PITCH = 0.6
 SLICE_PITCH = 5.2
-BANK_TOP = 122.0
 BANK_BITS = {0: ("series", 4), 1: ("series", 2), 2: ("series", 1), 3: ("parallel", 2), 4: ("parallel", 4)}
 TIE_AT = 4.9
 SET_P_AT = 7.5
@@ -84,6 +83,19 @@ X_BUS = (INNER - 4.0, INNER - 1.0)
 BANK_OUTER = INNER - 6.0
 SERIES_PITCH = 5.3
 PARALLEL_PITCH = 2.3
+
+
+def configure(unit, shunts):
+    """Set the unit side and the shunt lengths, and what follows from them."""
+    global UNIT, PITCH, SHUNTS, BANK_TOP
+    if unit < 8.5:
+        raise ValueError("a unit under 8.5 um leaves no room for the six bit lines beneath it")
+    UNIT, SHUNTS = unit, list(shunts)
+    PITCH = UNIT + GAP
+    BANK_TOP = (ROWS - 1 - X_EXIT_ROW) * PITCH + PITCH / 2 + 11.5
+
+
+configure(UNIT, SHUNTS)
 
 
 def snap(value):
@@ -204,7 +216,7 @@ def draw_array(side):
 
     for (row, column), kind in plan.items():
         u0, y0, width, length = mim_box(row, column, kind)
-        plate = cmim(side, u0, y0, width, length)
+        plate = cmim(side, u0, y0, width, length, min_plate=1.64)
         plates[row, column] = plate
         middle_u = u0 + width / 2
         middle_y = y0 + length / 2
@@ -212,19 +224,20 @@ def draw_array(side):
         # Give every unit the same TopMetal1 stubs across the edge of its own Metal5 on all four
         # sides. A jumper to a neighbour then adds no edge coupling that a unit without one lacks.
         reach = MIM_ENCLOSURE + STUB_REACH
-        side.box(TOPMETAL1, plate[0], middle_y - STUB / 2, u0 - reach, middle_y + STUB / 2)
-        side.box(TOPMETAL1, plate[2], middle_y - STUB / 2, u0 + width + reach, middle_y + STUB / 2)
+        across = min(STUB, plate[3] - plate[1]) / 2
+        side.box(TOPMETAL1, plate[0], middle_y - across, u0 - reach, middle_y + across)
+        side.box(TOPMETAL1, plate[2], middle_y - across, u0 + width + reach, middle_y + across)
         side.box(TOPMETAL1, middle_u - STUB / 2, plate[1], middle_u + STUB / 2, y0 - reach)
         side.box(TOPMETAL1, middle_u - STUB / 2, plate[3], middle_u + STUB / 2, y0 + length + reach)
 
         # bottom plate down to its Metal4 island, the same under every unit
         island_y = middle_y
-        for via_u in (u0 + 1.7, u0 + 4.4, u0 + 7.1):
+        for via_u in (u0 + 1.7, u0 + UNIT / 2 - 0.1, u0 + UNIT - 1.9):
             side.box(VIA4, via_u, island_y - 0.095, via_u + 0.19, island_y + 0.095)
-        side.box(METAL4, u0 + 1.5, island_y - 0.3, u0 + 7.5, island_y + 0.3)
-        holes.append((u0 + 1.2, island_y - 0.6, u0 + 7.8, island_y + 0.6))
+        side.box(METAL4, u0 + 1.5, island_y - 0.3, u0 + UNIT - 1.5, island_y + 0.3)
+        holes.append((u0 + 1.2, island_y - 0.6, u0 + UNIT - 1.2, island_y + 0.6))
         if kind[0] in "DS":
-            for via_u in (u0 + 0.4, u0 + 8.4):
+            for via_u in (u0 + 0.4, u0 + UNIT - 0.6):
                 side.box(VIA4, via_u, island_y - 0.095, via_u + 0.19, island_y + 0.095)
             continue
 
@@ -247,7 +260,8 @@ def draw_array(side):
             here, there = plates[row, column], plates[other]
             if other[1] != column:
                 middle_y = (here[1] + here[3]) / 2
-                side.box(TOPMETAL1, there[2], middle_y - STUB / 2, here[0], middle_y + STUB / 2)
+                across = min(STUB, here[3] - here[1], there[3] - there[1]) / 2
+                side.box(TOPMETAL1, there[2], middle_y - across, here[0], middle_y + across)
             else:
                 middle_u = (here[0] + here[2]) / 2
                 side.box(TOPMETAL1, middle_u - STUB / 2, there[3], middle_u + STUB / 2, here[1])
@@ -541,7 +555,11 @@ def write(drawing, path):
 def main():
     parser = argparse.ArgumentParser(description="draw the cdac core")
     parser.add_argument("--out", default="build/layout/cdac.gds")
+    parser.add_argument("--unit", type=float, default=UNIT, help="side of the array unit in um")
+    parser.add_argument("--shunts", default=",".join(f"{length:g}" for length in SHUNTS),
+                        help="lengths of the range shunt capacitors in um, each as wide as the unit")
     arguments = parser.parse_args()
+    configure(arguments.unit, [float(length) for length in arguments.shunts.split(",")])
     drawing = build()
     write(drawing, Path(arguments.out))
     print(f"wrote {arguments.out}: {len(drawing.shapes)} shapes, {len(drawing.labels)} labels")

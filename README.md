@@ -18,7 +18,7 @@ What sets the design apart is the trimmed bridge. Each side joins its two 5-bit 
 
 ## Results
 
-The figures in this section come from one whole sign-off run, `signoff run signoff/sar10.toml`, on the sources of this revision with fixed seeds, unless the text names another run. In the Source column, "schematic" means ngspice on the transistor schematics of the blocks with estimated wire loads, "model" means the Python charge model with parameters taken from AC runs of the array and the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. No block is drawn yet, so no figure comes from an extracted layout.
+The figures in this section come from one whole sign-off run, `signoff run signoff/sar10.toml`, on the sources of this revision with fixed seeds, unless the text names another run. In the Source column, "schematic" means ngspice on the transistor schematics of the blocks with estimated wire loads, "model" means the Python charge model with parameters taken from AC runs of the array and the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. Only the capacitor core is drawn so far. It is signed off in its own configuration (see Capacitor core), while the benches of sar10 still simulate its schematic, so no figure in the table below comes from an extracted layout.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The mid-code and trimmed boundary errors are equal because every draw and corner
 
 `make plots` draws the first plot from the nominal dacstatic run at typ of the last sign-off run, and the second from the model with the plan's parameters (74.6 fF unit, five units of C_extra, 0.7 fF bank step), using the same seed as the model testbench.
 
-The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet, mainly the drawn and extracted capacitor array.
+The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet, mainly the extracted capacitor array, which the benches of sar10 do not simulate yet.
 
 ## Getting started
 
@@ -68,7 +68,7 @@ make test
 
 `make test` runs pytest and then `signoff run` on every configuration in `signoff/`. `bash .ci/run` does the same on a fresh machine, after it installs what it needs.
 
-Other targets: `make tables` regenerates the sizing tables from ngspice, `make synth` synthesises the controller, `make flow` takes it through the stock OpenROAD flow, and `make hold` runs the top-plate leakage testbench at fast_hot.
+Other targets: `make tables` regenerates the sizing tables from ngspice, `make synth` synthesises the controller, `make flow` takes it through the stock OpenROAD flow, `make hold` runs the top-plate leakage testbench at fast_hot, `make layout` draws the capacitor core and `make layout-png` draws its picture.
 
 ## Ports
 
@@ -92,6 +92,43 @@ One LSB is 2 VREF / 1024 = 1.758 mV.
 
 The trim word is found once for each part at 1.2 V and 27 C, and held over supply and temperature. The production procedure reads only output codes. It measures the widths of the codes around all 31 sub-array boundaries, takes the mean over the boundaries of width(32k - 1) divided by the mean width of codes 32k - 2, 32k and 32k + 1, less one, and searches the word by secant steps from 16 in at most eight such reads. Averaging over 31 boundaries keeps a single wide MSB step (such as 511 to 512) from pulling the word away from the best mean boundary error. The model trims each of its mismatch draws this way. The transistor benches use the static search on V(0), V(31) and V(992) of the DAC, and convert prints both words.
 
+## Capacitor core
+
+The capacitor core is drawn by `layout/cdac.py`, a gdstk script of plain rectangles, and `make layout` writes it to build/layout/cdac.gds (run `make setup` first for gdstk). The two sides are mirror images about a vertical centre line. Between them sit the two trim banks and a spine of shared Metal3 lines for TRIM, TRIMB, VCM, the bank n-well and VSS.
+
+![Capacitor core, extracted and signed off in signoff/cdac.toml](doc/plots/cdac_layout.png)
+
+Each side is a grid of 10 by 12 slots at a 13 um pitch, each holding one 9 x 9 um cap_cmim:
+
+| Rows | Contents | Top plates |
+|---|---|---|
+| first and last row, outer and inner column | dummy ring | VSS |
+| 2 to 5 | MSB sub-array (bits 5 to 9) and the sampling unit, in common centroid | X |
+| 6 | bridge at the bank end, dummies | X (bridge), VSS |
+| 7 to 10 | LSB sub-array (bits 0 to 4) and the termination, same pattern | L |
+| 11 | range shunts in the middle, dummies | L (shunts), VSS |
+
+Units are drawn as the kit's cmim PCell draws them. At 9 um the MIM, Metal5, Vmim and TopMetal1 shapes of one unit equal the PCell's exactly (XOR in KLayout). Top plates are joined on TopMetal1 by jumpers between neighbours of the same net, and every unit carries the same TopMetal1 stubs reaching 0.5 um past the edge of its own Metal5 on all four sides, so a unit with a jumper sees the same edge as one without. X and L leave each array on TopMetal2 over the inner ring column. Each bottom plate drops through a Metal4 island to a Metal3 bit line, and the bit lines run under a Metal4 shield on VSS to Metal2 buses under the top ring row (bits 5 to 10) and the bottom ring row (bits 0 to 4 and 11). The bridge's bottom plate runs on Metal3 to the L line of the bank.
+
+The bank capacitors are 1.67 um MIMs as the PCell draws them, except that the top plate is widened from 1.26 to 1.64 um, because the PCell's plate breaks TM1.a at this size. The bank switches and the well ties are drawn like the kit's PCells at 0.15 and 0.3 um width, with a gate contact added above each gate. One well tie sits in each bank, with its gate and source swapped between the sides.
+
+The script takes the unit side (`--unit`, 9 by default) and the lengths of the range shunts (`--shunts 9,9,9`; each shunt is as wide as the unit) as options. The schematic cells/cdac.spice must be changed to match.
+
+`signoff run signoff/cdac.toml` checks the core with the kit's KLayout decks, Magic and netgen, extracts its capacitance and runs the array testbench on the extracted netlist. The testbench drives each plate through 7.7 kOhm, the on-resistance of a driver's PMOS at slow_cold, and finds the boundary error of trim words 0, 16 and 31 by superposition of AC responses at 100 kHz. The figures below are from the extracted layout, in the run `signoff run signoff/cdac.toml -j 2` (10 mismatch draws at typ) and in the same testbench run at typ without mismatch.
+
+| Figure | Value |
+|---|---|
+| verdict | SIGNOFF PASS, zero DRC errors, 204 devices and 40 ports match |
+| core area | 55 686 um² |
+| wiring capacitance, whole core | 2878 fF |
+| wiring capacitance to VSS of XP, XN | 69.8 fF each |
+| wiring capacitance to VSS of LP, LN | 95.9 fF each |
+| boundary error at word 16, nominal and draws (limit at most 3 LSB) | +0.128 LSB, 0.099 to 0.155 LSB |
+| boundary error at word 0, nominal and draws | +4.00 LSB, 3.96 to 4.03 LSB |
+| boundary error at word 31, nominal and draws | -3.48 LSB, -3.50 to -3.44 LSB |
+
+The schematic alone, without the estimated wire loads, gives 0.39 to 0.44 LSB at word 16 in the same testbench, with the opposite sign, so the extracted L parasitic already puts the mid-code close to zero with three whole shunt units.
+
 ## Verification
 
 | Testbench | Kind | What it does |
@@ -106,10 +143,11 @@ The trim word is found once for each part at 1.2 V and 27 C, and held over suppl
 | hold | deck | leakage of X through the off top-plate switch, X 0.42 V below VCM for 3 us |
 | logic, reset | command | self-checking SystemVerilog testbench, and the reset test in Icarus |
 | flow | command | stock OpenROAD flow of the controller, with slack at the slow and fast corners |
+| array | command | the extracted capacitor core alone, each plate through 7.7 kOhm, AC responses of bits 0 to 9 at trim words 0, 16 and 31 (signoff/cdac.toml) |
 
 The controller runs in ngspice as d_cosim under Icarus, and its outputs reach the analog blocks through the PDK's standard cells at transistor level. Every input of a testbench is fed through a real source: analog inputs through 1 kOhm with 1 pF at the pin, VREF through 50 Ohm, VDD through 1 Ohm, and logic inputs with 5 ns edges.
 
-Two faults are planted in copies of the project and must be caught: the controller's result register taking the last trial word instead of the last decision (caught by the logic testbench), and the comparator's input pair drawn at a tenth of its width (caught by the noise row at fast_hot).
+Three faults are planted in copies of the project and must be caught: the controller's result register taking the last trial word instead of the last decision (caught by the logic testbench), the comparator's input pair drawn at a tenth of its width (caught by the noise row at fast_hot), and one unit of the capacitor core's centroid pattern typed as bit 8 instead of bit 9 (caught by LVS of the core).
 
 ## Run time
 
