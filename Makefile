@@ -39,7 +39,7 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv
 	yosys -q -p "read_slang $<; synth -top sar_ctrl; dfflibmap -liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; abc -liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean; write_verilog -noattr $@"
 
 # capacitor core layout and its picture
-layout:
+layout: setup
 	$(VENV)/bin/python layout/cdac.py --out build/layout/cdac.gds
 
 layout-png: layout

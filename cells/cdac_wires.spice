@@ -1,7 +1,7 @@
-* cdac wire loads
+* cdac wire loads outside the drawn core
 .subckt cdac_wires XP XN LP LN VSS
-XWXP XP VSS cparasitic c=80f $ top-plate trunk to 34 plates, the bank and the comparator, about 0.9 mm of Metal4 at 0.09 fF/um
-XWXN XN VSS cparasitic c=80f $ same as XP
-XWLP LP VSS cparasitic c=68f $ top-plate trunk to 36 plates and the bank switches, about 0.75 mm of Metal4 at 0.09 fF/um
-XWLN LN VSS cparasitic c=68f $ same as LP
+XWXP XP VSS cparasitic c=25f $ core edge to the comparator and the top-plate switch, about 0.25 mm of TopMetal2 at 0.1 fF/um
+XWXN XN VSS cparasitic c=25f $ same as XP
+XWLP LP VSS cparasitic c=10f $ core edge to the top-plate switch, about 0.1 mm of TopMetal2
+XWLN LN VSS cparasitic c=10f $ same as LP
 .ends cdac_wires

@@ -7,7 +7,7 @@ import gdstk
 
 # sizes in um
 UNIT = 9.0
-SHUNTS = [9.0, 9.0, 9.0]
+SHUNTS = [9.0, 9.0, 6.7]
 BANK = 1.67
 GAP = 4.0
 PITCH = UNIT + GAP
@@ -70,7 +70,9 @@ SPINE = ["VSS", "NW", "VCM", "TRIM0", "TRIMB0", "TRIM1", "TRIMB1", "TRIM2", "TRI
          "TRIM3", "TRIMB3", "TRIM4", "TRIMB4"]
 SPINE_PITCH = 0.6
 SLICE_PITCH = 5.2
-BANK_BITS = {0: ("series", 4), 1: ("series", 2), 2: ("series", 1), 3: ("parallel", 2), 4: ("parallel", 4)}
+# The inner nodes of a series string carry about a tenth of a capacitor to ground, so bit 0 is three
+# smaller capacitors in series rather than four of the bank size.
+BANK_BITS = {0: ("series", 3, 1.6), 1: ("series", 2, BANK), 2: ("series", 1, BANK), 3: ("parallel", 2, BANK), 4: ("parallel", 4, BANK)}
 TIE_AT = 4.9
 SET_P_AT = 7.5
 CLEAR_P_AT = 6.3
@@ -330,7 +332,7 @@ def slice_rows():
 
 
 def draw_bank_caps(side, bit, row_y):
-    kind, count = BANK_BITS[bit]
+    kind, count, size = BANK_BITS[bit]
     outer = BANK_OUTER
     half = BANK / 2
     if kind == "parallel":
@@ -344,13 +346,13 @@ def draw_bank_caps(side, bit, row_y):
     else:
         for index in range(count):
             u_outer = outer - SERIES_PITCH * index
-            cmim(side, u_outer - BANK, row_y - half, BANK, BANK, min_plate=1.64)
+            cmim(side, u_outer - size, row_y - size / 2, size, size, min_plate=1.64)
             if index + 1 < count:
                 # bottom plate up to the next capacitor's top plate
-                side.box(METAL5, u_outer - 4.43, row_y - 0.5, u_outer - BANK - MIM_ENCLOSURE + 0.1, row_y + 0.5)
+                side.box(METAL5, u_outer - 4.43, row_y - 0.5, u_outer - size - MIM_ENCLOSURE + 0.1, row_y + 0.5)
                 side.box(TOPVIA1, u_outer - 4.33, row_y - 0.21, u_outer - 3.91, row_y + 0.21)
                 side.box(TOPMETAL1, u_outer - SERIES_PITCH - 1.655, row_y - 0.82, u_outer - 3.3, row_y + 0.82)
-        last_inner = outer - SERIES_PITCH * (count - 1) - BANK - MIM_ENCLOSURE
+        last_inner = outer - SERIES_PITCH * (count - 1) - size - MIM_ENCLOSURE
     side.box(TOPMETAL1, outer - 0.015, row_y - 0.82, X_BUS[0], row_y + 0.82)
 
     # bottom node down to Metal2
