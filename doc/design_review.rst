@@ -4,8 +4,10 @@ Design review
 The plan of sar10 was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it (headroom, range, leakage and settling at the worst corner, the controller's sequences and
 the budgets) and reported only faults that they could show with a failing case. A second reading of the plan
-against the specification added case R8, on the production trim. Every fix below is in the design, and no
-limit of the specification was eased.
+against the specification added case R8, on the production trim. A review of the first build added R9 to R17,
+and two changes of the architecture, the 9 x 9 um unit and the shared sampling predriver with the comparator's
+output clear, were each read by a reviewer who had no part in them before they were built (R10, R11 and R18
+onwards). Every fix below is in the design, and no limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +58,7 @@ limit of the specification was eased.
      - cdac gets its own configuration of kind analog and its layout key in the top configuration once
        it is drawn. Until then the three rows stay on the pending list.
      - signoff/cdac.toml: DRC, LVS, extraction, the array row and the layout fault on the drawn core.
-       The layout key of cdac in sar10.toml is still pending.
+       cdac has its layout key in sar10.toml, so every sar10 testbench simulates the extracted array.
    * - R6
      - minor
      - Ten draws at typ with a perfect trim. The mean boundary error stays under 0.04 LSB, but the worst
@@ -82,3 +84,80 @@ limit of the specification was eased.
        which prints the word of the static search on transistors (trim_word) beside the word that the
        production procedure picks on the model of the same corner (model_trim_word). Both are 16 at every
        corner of the sign-off run.
+   * - R9
+     - major
+     - The model's worst DNL of 200 trimmed draws was 0.727 LSB at fast_hot with the 7 x 7 um unit, 3 % under
+       0.75 LSB. The worst code is 511, where the MSB units' mismatch sets the step and no trim reaches.
+     - The unit is 9 x 9 um (123 fF, sigma 0.111 % from the kit's 1 %/sqrt(area)). The model with the
+       design's parameters and the project's seed gave 0.66, 0.58, 0.545 and 0.515 LSB at 7, 8, 8.5 and 9 um.
+     - The model testbench at every corner (dnl). The first run on the 9 um schematic gave 0.477 LSB at
+       fast_hot (signoff sim, model, fast_hot).
+   * - R10
+     - major
+     - Review of the unit change: track settling at slow_cold after a full-scale step. The top-plate switch
+       carries the whole sampled charge and was left at 29 kOhm, so the time constant grows with the array.
+       The schematic gave 0.743 LSB against 0.5.
+     - The top-plate switches are 1.4 times wider (20 kOhm). The input multiplexer and the slice switches are
+       1.5 times wider. Leakage grows with the width and stays inside its budget (see the note on track
+       settling with the 9 um unit).
+     - track at slow_cold (0.014 LSB, schematic) and hold at every corner (0.21 LSB at fast_hot).
+   * - R11
+     - minor
+     - Review of the unit change: the bank was centred on an L parasitic of 61.5 fF, while a longer array
+       pitch points to about 94 fF, which would leave the trim range under 3.3 LSB on one side.
+     - The shunt is set after extraction. The third shunt capacitor is 6.7 um long, which puts word 16 at the
+       centre in the whole converter with the extracted array.
+     - dacstatic on the extracted array: boundary error 0.001 LSB at word 16 and range 3.69 LSB at typ.
+   * - R12
+     - major
+     - Codes 20 and 1003 at fast_hot converted to 21 and 1002 on transistors and exactly on the model, so
+       model_delta_lsb sat at its limit of 1. X and L leak toward VCM through their off switches, and the
+       model had no leakage.
+     - The model takes the leakage of X and of L from DC sweeps of the array with its switches at the corner
+       and removes the charge each node loses in every bit cycle, half a cycle before each decision.
+     - convert at every corner (model_agreement), pytest on the leakage terms (sign, size and both sides).
+   * - R13
+     - critical
+     - The whole converter at ff, 1.08 V, 85 C (and, after the unit change, at fast_hot) never started. While
+       the operating point is solved, the co-simulated controller holds every output at 0, so the
+       comparator's SR latch has two stable states and the solver alternated between them until ngspice gave
+       up after 41 attempts.
+     - The comparator clears its output while it is disabled, and convert starts the latch low with .ic (see
+       the note on operating-point alternations).
+     - convert at fast_hot in sign-off and at fast_hot_low in the crossing runs.
+   * - R14
+     - major
+     - The trim step was 0.291 LSB at fast_hot, 3 % under 0.3 LSB. On the first drawn array, bit 0 (four
+       MIMs in series) weighed 0.18 LSB instead of 0.25, because the string's inner nodes carry about a tenth
+       of a capacitor to ground, and the step from word 3 to 4 grew to 0.326 LSB.
+     - C_extra is 4.5 units and the bank step C_extra / 496. Bit 0 is three 1.6 um MIMs in series, which
+       gives 0.26 LSB with the drawn parasitic.
+     - dacstatic at every corner: 0.262 LSB step at typ on the extracted array.
+   * - R15
+     - minor
+     - The hold testbench had no row, so sign-off never ran it, and it used a guessed 2.6 pF and gain of 0.87
+       for X. The array gives about 3.8 pF and 0.94.
+     - Row hold_leakage (at most 0.25 LSB, the leakage line of the error budget) in sar10.toml. The testbench
+       reads C_x and the gain from a probe array at the corner.
+     - hold at every corner.
+   * - R16
+     - minor
+     - The noise testbench took kT/C from a fixed 2.6 pF and did not refer the noise at X to the input, which
+       read 6 % low.
+     - C_x and the gain to X come from a probe array at the corner, and both noise terms are divided by the
+       gain.
+     - noise at every corner (0.407 mV at fast_hot, schematic array).
+   * - R17
+     - minor
+     - On a fresh clone `make test` stopped at "No module named pytest" and `make convert` needed numpy.
+     - Every target that runs Python depends on `make setup`.
+     - `make pytest` on a clean clone with an empty HOME, and .ci/run.
+   * - R18
+     - major
+     - The convert testbench took about 50 CPU-minutes a corner, five times the budget, so CI ran over
+       40 minutes.
+     - One predriver block drives the enables of all twelve sampling slices (194 fewer transistors), and
+       the testbench restores trtol with xtrtol=7 and starts closer to its first conversion. X at the 20
+       decision instants of two conversions moved by under 0.0004 LSB.
+     - convert prints the CPU time of each run: 18.6 CPU-minutes at typ on the extracted array.
+

@@ -112,24 +112,24 @@ Each side is a grid of 10 by 12 slots at a 13 um pitch, each holding one 9 x 9 u
 
 Units are drawn as the kit's cmim PCell draws them. At 9 um the MIM, Metal5, Vmim and TopMetal1 shapes of one unit equal the PCell's exactly (XOR in KLayout). Top plates are joined on TopMetal1 by jumpers between neighbours of the same net, and every unit carries the same TopMetal1 stubs reaching 0.5 um past the edge of its own Metal5 on all four sides, so a unit with a jumper sees the same edge as one without. X and L leave each array on TopMetal2 over the inner ring column. Each bottom plate drops through a Metal4 island to a Metal3 bit line, and the bit lines run under a Metal4 shield on VSS to Metal2 buses under the top ring row (bits 5 to 10) and the bottom ring row (bits 0 to 4 and 11). The bridge's bottom plate runs on Metal3 to the L line of the bank.
 
-The bank capacitors are 1.67 um MIMs as the PCell draws them, except that the top plate is widened from 1.26 to 1.64 um, because the PCell's plate breaks TM1.a at this size. The bank switches and the well ties are drawn like the kit's PCells at 0.15 and 0.3 um width, with a gate contact added above each gate. One well tie sits in each bank, with its gate and source swapped between the sides.
+The bank capacitors are 1.67 um MIMs as the PCell draws them, except that the top plate is widened from 1.26 to 1.64 um, because the PCell's plate breaks TM1.a at this size. Bit 0 is three 1.6 um MIMs in series. The inner nodes of a drawn series string carry about a tenth of a capacitor to ground, so four 1.67 um MIMs in series gave bit 0 only 0.18 LSB and a trim step of 0.326 LSB. The bank switches and the well ties are drawn like the kit's PCells at 0.15 and 0.3 um width, with a gate contact added above each gate. One well tie sits in each bank, with its gate and source swapped between the sides.
 
-The script takes the unit side (`--unit`, 9 by default) and the lengths of the range shunts (`--shunts 9,9,9`; each shunt is as wide as the unit) as options. The schematic cells/cdac.spice must be changed to match.
+The script takes the unit side (`--unit`, 9 by default) and the lengths of the range shunts (`--shunts 9,9,6.7` by default; each shunt is as wide as the unit) as options. The schematic cells/cdac.spice must be changed to match. The third shunt is cut to 6.7 um so that word 16 sits at the centre of the bank in the whole converter, where L also carries the top-plate switch and the wire to it.
 
-`signoff run signoff/cdac.toml` checks the core with the kit's KLayout decks, Magic and netgen, extracts its capacitance and runs the array testbench on the extracted netlist. The testbench drives each plate through 7.7 kOhm, the on-resistance of a driver's PMOS at slow_cold, and finds the boundary error of trim words 0, 16 and 31 by superposition of AC responses at 100 kHz. The figures below are from the extracted layout, in the run `signoff run signoff/cdac.toml -j 2` (10 mismatch draws at typ) and in the same testbench run at typ without mismatch.
+`signoff run signoff/cdac.toml` checks the core with the kit's KLayout decks, Magic and netgen, extracts its capacitance and runs the array testbench on the extracted netlist. The testbench drives each plate through 7.7 kOhm, the on-resistance of a driver's PMOS at slow_cold, and finds the boundary error of trim words 0, 16 and 31 by superposition of AC responses at 100 kHz. The figures below are from the extracted layout, in the run `signoff run signoff/cdac.toml` of the clean-clone CI run of this revision (10 mismatch draws at typ).
 
 | Figure | Value |
 |---|---|
-| verdict | SIGNOFF PASS, zero DRC errors, 204 devices and 40 ports match |
+| verdict | SIGNOFF PASS, zero DRC errors, 202 devices and 40 ports match |
 | core area | 55 686 um² |
-| wiring capacitance, whole core | 2878 fF |
+| wiring capacitance, whole core | 2876 fF |
 | wiring capacitance to VSS of XP, XN | 69.8 fF each |
-| wiring capacitance to VSS of LP, LN | 95.9 fF each |
-| boundary error at word 16, nominal and draws (limit at most 3 LSB) | +0.128 LSB, 0.099 to 0.155 LSB |
-| boundary error at word 0, nominal and draws | +4.00 LSB, 3.96 to 4.03 LSB |
-| boundary error at word 31, nominal and draws | -3.48 LSB, -3.50 to -3.44 LSB |
+| wiring capacitance to VSS of LP, LN | 95.8 fF each |
+| boundary error at word 16, worst of the draws (limit at most 3 LSB) | 0.125 LSB (0.052 to 0.125) |
+| boundary error at word 0, draws | +3.77 to +3.85 LSB |
+| boundary error at word 31, draws | -3.81 to -3.75 LSB |
 
-The schematic alone, without the estimated wire loads, gives 0.39 to 0.44 LSB at word 16 in the same testbench, with the opposite sign, so the extracted L parasitic already puts the mid-code close to zero with three whole shunt units.
+The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole converter, with the top-plate switch and its wire on L, the static DAC testbench reads 0.001 LSB there (`signoff sim signoff/sar10.toml dacstatic --corner typ --samples 0`).
 
 ## Verification
 
