@@ -35,6 +35,12 @@ RESET_RELEASE = 0.6e-6
 # The print step is also the largest time step. It only bounds the quiet hold phases, since
 # the steps around every clock edge are far shorter.
 STEP = 50e-9
+# Hold the step to FINE_STEP for FINE_WINDOW after each falling clock edge, while the comparator
+# integrates and regenerates. With 50 ns steps there, the comparator alone decided inputs of a few
+# mV wrongly, and the DAC voltage at the decision instants does not show such an error. A 200 ps
+# step resolved 0.25 mV at every corner, 1 ns did not.
+FINE_STEP = 200e-12
+FINE_WINDOW = 35e-9
 
 
 def differential(code):
@@ -69,6 +75,21 @@ def pwl(points, edge=5e-9):
 
 def stop_time(count):
     return FIRST_TRACK + CYCLES * PERIOD * count + READ_DELAY + 0.05e-6
+
+
+def falling_edges(stop):
+    """Times at which CLK starts to fall, up to stop."""
+    first = PERIOD - 2.5e-9
+    return [first + PERIOD * index for index in range(int((stop - first) / PERIOD) + 1) if first + PERIOD * index < stop]
+
+
+def fine_steps(stop):
+    """PWL text for a bench source whose corners force time points every FINE_STEP in each decision window."""
+    points = [(0.0, 0.0)]
+    per_window = int(round(FINE_WINDOW / FINE_STEP))
+    for edge in falling_edges(stop):
+        points += [(edge + FINE_STEP * index, 1e-3 * (index % 2)) for index in range(per_window + 1)]
+    return "pwl(" + " ".join(f"{time:.12g} {value:g}" for time, value in points) + ")"
 
 
 def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
@@ -113,6 +134,10 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
     ]
     lines += [f"Vtrim{bit} trim{bit} 0 {vdd * ((word >> bit) & 1):.4g}" for bit in range(5)]
     lines += [
+        "",
+        "* time-step guard, on its own node",
+        f"Vfine fine 0 {fine_steps(stop)}",
+        "Rfine fine 0 1meg",
         "",
         "* converter with its output loads",
         f"Xdut vdd 0 vref inp inn tp tn clk rst_n sel {trim} {dout} dch eoc sar10",

@@ -160,4 +160,23 @@ onwards). Every fix below is in the design, and no limit of the specification wa
        the testbench restores trtol with xtrtol=7 and starts closer to its first conversion. X at the 20
        decision instants of two conversions moved by under 0.0004 LSB.
      - convert prints the CPU time of each run: 18.6 CPU-minutes at typ on the extracted array.
+   * - R19
+     - major
+     - Review of the shared predriver: the convert testbench's largest step of 50 ns also held while the
+       comparator integrates. The comparator alone, on a trip testbench at 1 MHz, then decided inputs of
+       -1.5 to +1.5 mV wrongly in 9 of 24 cycles at typ and a -5 mV input as 1 at slow_cold, while a 50 ps
+       step resolved 0.25 mV. The check that X moved by under 0.0004 LSB could not see this, and eight codes
+       at code centres that come out exact do not show it either.
+     - The convert deck holds the step to 200 ps for 35 ns after every falling clock edge with a bench
+       source of breakpoints on its own node, and keeps xtrtol=7 elsewhere. On the same trip testbench
+       (reltol 1e-4) a 200 ps step put the trip point within 0.25 mV of zero at typ, slow_cold and fast_hot
+       from either latch state, as a 50 ps step does, and 500 ps did so at slow_cold and fast_hot from one
+       state. The review found 1 ns too coarse.
+     - convert at every corner with the guard (codes exact at typ and fast_hot), pytest on the guard's time
+       points. The review found the predriver and the comparator clear sound: break-before-make margins of
+       580 and 1220 ps at slow_cold and 320 and 600 ps at fast_hot, a far slice on 0.3 mm of wire within
+       20 ps of a near one, no state of the predriver at reset that turns a switch on, 27 to 42 fC a
+       conversion of contention in the clear, and OUT falling 254 ps after the capturing clock edge at the
+       fast corner, where a flip-flop still captures with 300 ps of clock delay. STA does not time that
+       last path.
 

@@ -70,3 +70,17 @@ def test_inputs_change_six_cycles_before_their_track_cycle():
 def test_runs_cover_every_input_once():
     flat = [code for group in convert.GROUPS for code in group]
     assert sorted(flat) == sorted(convert.TEST_CODES)
+
+
+def test_fine_steps_cover_each_decision_window():
+    stop = 5.2e-6
+    edges = convert.falling_edges(stop)
+    assert edges == pytest.approx([0.9975e-6 + index * 1e-6 for index in range(5)])
+    text = convert.fine_steps(stop)
+    times = np.array([float(value) for value in text[4:-1].split()[0::2]])
+    assert np.all(np.diff(times) > 0)
+    for edge in edges:
+        inside = times[(times >= edge - 1e-15) & (times <= edge + convert.FINE_WINDOW + 1e-15)]
+        assert inside[0] == pytest.approx(edge)
+        assert inside[-1] == pytest.approx(edge + convert.FINE_WINDOW)
+        assert np.diff(inside).max() <= convert.FINE_STEP * 1.001

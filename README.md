@@ -18,42 +18,45 @@ What sets the design apart is the trimmed bridge. Each side joins its two 5-bit 
 
 ## Results
 
-The figures in this section come from one whole sign-off run, `signoff run signoff/sar10.toml`, on the sources of this revision with fixed seeds, unless the text names another run. In the Source column, "schematic" means ngspice on the transistor schematics of the blocks with estimated wire loads, "model" means the Python charge model with parameters taken from AC runs of the array and the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. Only the capacitor core is drawn so far. It is signed off in its own configuration (see Capacitor core), while the benches of sar10 still simulate its schematic, so no figure in the table below comes from an extracted layout.
+The figures in this section come from the whole sign-off run of the clean-clone CI run of this revision (`bash .ci/run`, which runs `signoff run` on signoff/cdac.toml and signoff/sar10.toml) with fixed seeds, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout by Magic and estimated wire loads outside it, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The comparator, switches, drivers and controller buffers are not drawn, so they are schematics in every row.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| 8 DC inputs, worst code error (dc_typical) | at most 1 LSB | 0 | | | schematic |
-| the same at every corner (dc_corners) | at most 2 LSB | 0 | 0 | 1 | schematic, pending the extracted array |
-| track settling, worst of three steps | at most 0.5 LSB | | 0.012 | | schematic |
-| boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.054 | 0.080 | 0.064 | schematic, pending the extracted array |
-| boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.054 | 0.080 | 0.064 | schematic, pending the extracted array |
-| trim range | at least 3 LSB | 3.89 | 3.86 | 3.88 | schematic |
-| trim step | at most 0.3 LSB | 0.285 | 0.281 | 0.291 | schematic |
-| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.701 | 0.680 | 0.727 | model |
-| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.392 | 0.378 | 0.408 | model |
-| input-referred noise (kT/C and comparator .noise) | at most 0.70 mV rms | 0.297 | 0.207 | 0.385 | schematic, estimate from .noise |
-| power at 1.2 V, 27 C | at most 6 uW | 4.16 | | | schematic and routed controller |
-| model codes against transistor codes | within 1 LSB | 0 | 0 | 1 | model and schematic |
-| SNDR, worst draw (stretch) | at least 56 dB | 59.4 | 59.9 | 58.7 | model |
+| 8 DC inputs, worst code error (dc_typical) | at most 1 LSB | 0 | | | extracted |
+| the same at every corner (dc_corners) | at most 2 LSB | 0 | 0 | 0 | extracted |
+| track settling, worst of three steps | at most 0.5 LSB | | 0.014 | | extracted |
+| boundary error after trim, worst of 10 draws | at most 0.25 LSB | | | 0.121 (worst of 30) | extracted |
+| boundary error at mid-code, worst of 10 draws | at most 3 LSB | | | 0.121 (worst of 30) | extracted |
+| trim range | at least 3 LSB | 3.69 | 3.70 | 3.62 | extracted |
+| trim step | at most 0.3 LSB | 0.262 | 0.273 | 0.265 | extracted |
+| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.453 | 0.463 | 0.462 | model |
+| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.286 | 0.273 | 0.321 | model |
+| input-referred noise (kT/C and comparator .noise) | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | extracted, estimate from .noise |
+| power at 1.2 V, 27 C | at most 6 uW | 4.61 | | | extracted and routed controller |
+| model codes against transistor codes | within 1 LSB | 0 | 0 | 0 | model and extracted |
+| leakage of X over 3 us, referred to the input (project row) | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | extracted |
+| SNDR, worst draw (stretch) | at least 56 dB | 59.6 | 60.2 | 58.8 | model |
 | comparator offset, sigma of 30 draws (reported) | none | 2.52 mV | | | schematic |
 | controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
 | controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.272 ns, 0.115 ns | | | routed |
 
-The mid-code and trimmed boundary errors are equal because every draw and corner chose the mid-code word 16. In those draws the worst single boundary step, which no trim reaches, was 0.60 LSB (printed by dacstatic, not a row). Power splits into 0.27 uW from VDD, 0.62 uW from VREF and 3.27 uW for the controller, which is over the plan's 2.0 uW line (see the note on controller power). At fast_hot, codes 20 and 1003 convert to 21 and 1002, because X leaks toward VCM through the off top-plate switches. `make hold` (schematic, fast_hot) gives 0.29 nA of leakage from X held 0.42 V below VCM, which is 0.22 LSB over 3 us.
+The boundary rows draw 10 mismatch samples at each corner, and every draw chose the mid-code word 16, so the trimmed and untrimmed figures are equal. The worst single boundary step, which no trim reaches, is 0.08, 0.12 and 0.21 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.37 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.27 uW from VDD, 1.08 uW from VREF and 3.27 uW for the controller, which is over the plan's 2.0 uW line (see the note on controller power). The trim step at slow_cold meets the limit but not the 0.27 LSB margin aimed for (see the note on the trim step margin). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on C_x = 3.77 pF with a gain of 0.94 from the sampled plates to X, both read from the array in the same testbench.
+
+L stays between -0.02 and 0.82 V at typ and between 0.03 and 0.85 V at slow_cold in the convert runs, as the plan expects, but between 0.18 and 1.07 V at fast_hot, about 0.2 V higher. The codes are exact there and the model agrees, and the cause of the shift has not been found yet. It is listed in signoff/pending.
 
 ![Boundary error against trim word at typ](doc/plots/trim_typ.png)
 
 ![DNL and INL of the worst trimmed draw](doc/plots/dnl_inl_model.png)
 
-`make plots` draws the first plot from the nominal dacstatic run at typ of the last sign-off run, and the second from the model with the plan's parameters (74.6 fF unit, five units of C_extra, 0.7 fF bank step), using the same seed as the model testbench.
+`make plots` draws the first plot from the nominal dacstatic run at typ of the last sign-off run, and the second from the model with the design's parameters (122.9 fF unit, C_extra of 4.5 units, bank step C_extra / 496), using the same seed as the model testbench.
 
-The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. The current verdict is `SIGNOFF OPEN`, because the rows and parts listed in `signoff/pending` are not met or not built yet, mainly the extracted capacitor array, which the benches of sar10 do not simulate yet.
+The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. Both configurations end with `SIGNOFF PASS` in that run. signoff/pending still lists what the specification asks for and is not built or not understood yet: the second circuit fault (one that moves a figure of the model), the trim step margin and the L range at fast_hot.
 
 ## Getting started
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the OSDI models of the PDK and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11, and the sign-off command `signoff`, which the project needs and does not contain.
 
-Set up the Python packages, then build the controller and run the conversion testbench at typ (eight DC inputs on the whole converter, about 13 minutes on four cores):
+Set up the Python packages, then build the controller and run the conversion testbench at typ (eight DC inputs on the whole converter, about 5 minutes on four cores). `make convert` builds the Python packages itself when they are missing, so the `make setup` line is optional:
 
 ```
 make setup
@@ -138,11 +141,11 @@ The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole c
 | convert | command | trim search on the static DAC, then the whole converter on eight DC inputs (codes 20, 150, 333, 511, 512, 700, 888, 1003), then the model on the same inputs |
 | track | deck | error of the sampled input after a full-scale step and after steps to mid-scale from codes 1003 and 20 |
 | dacstatic | command | drivers and array as a transient with the real track and hold times, every trim word |
-| noise | deck | .noise of the comparator at its integration bias, plus kT/C |
+| noise | deck | .noise of the comparator at its integration bias, plus kT/C of X, both referred to the input by the gain from the array |
 | offset | deck | slow ramp across the comparator, 30 mismatch samples |
 | power | command | four conversions on transistors, plus OpenSTA on the routed controller |
-| model | command | array extracted by AC runs at the corner, then 200 trimmed mismatch draws |
-| hold | deck | leakage of X through the off top-plate switch, X 0.42 V below VCM for 3 us |
+| model | command | array by AC runs and leakage of X and L by DC runs at the corner, then 200 trimmed mismatch draws |
+| hold | deck | leakage of X through its off switches, X 0.42 V below VCM for 3 us, on the capacitance and gain of X read from the array (row hold_leakage) |
 | logic, reset | command | self-checking SystemVerilog testbench, and the reset test in Icarus |
 | flow | command | stock OpenROAD flow of the controller, with slack at the slow and fast corners |
 | array | command | the extracted capacitor core alone, each plate through 7.7 kOhm, AC responses of bits 0 to 9 at trim words 0, 16 and 31 (signoff/cdac.toml) |
@@ -153,10 +156,11 @@ Three faults are planted in copies of the project and must be caught: the contro
 
 ## Run time
 
-A whole run of `bash .ci/run` on a clean clone took 44 minutes of wall time (2623 s) and 298 CPU-minutes on 8 cores, against the plan's 30 minutes. The longest testbench is convert: its four runs of two conversions take 12 to 13 CPU-minutes each, so eight conversions cost about 50 CPU-minutes at each corner, five times the plan's budget of 10 minutes on one thread. The note on the converter's run time gives the cause and what was tried.
+A whole run of `bash .ci/run` on a clean clone, with an empty HOME and 8 cores, took 32 minutes of wall time (1923 s) and 227 CPU-minutes, against the plan's 30 minutes. The longest testbench is convert, whose four runs of two conversions took 18.1 to 19.5 CPU-minutes a corner in that run, including the trim search (about 4.5 CPU-minutes a run). The static DAC testbench is the largest in total, 121 CPU-minutes for its 33 runs of about 3.7 CPU-minutes each. The note on the converter's run time gives what was tried.
 
 ## Documents
 
 - `doc/design_review.rst` holds the design review of the plan: each failing case, its severity, its fix and the testbench that covers it.
 - `doc/failures/` holds a short note on each design failure met so far, with its cause and fix.
+- `doc/crossings/` holds the configuration and the results of the runs at the crossings of process, supply and temperature beyond the three sign-off corners, which stay outside CI.
 - `tables/` holds the gm/ID, on-resistance and inverter delay tables that the sizes come from, generated by `scripts/tables.py`.

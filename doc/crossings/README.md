@@ -15,19 +15,21 @@ The rows are the specification's limits for the testbenches that are run here (d
 signoff sim doc/crossings/crossings.toml track --corner slow_cold_x --out build/crossings/slow_cold_x_track
 ```
 
-The convert testbench takes about 50 CPU minutes a corner. Set `CONVERT_PARALLEL_RUNS=2` to keep it to two ngspice runs at a time.
+Run the convert testbench with `CONVERT_PARALLEL_RUNS=2` to keep it to two ngspice runs at a time.
 
 ## Results
 
-Every figure below comes from the schematic (ngspice on the transistor schematics of the blocks with estimated wire loads), one `signoff sim` run per testbench and corner, at the revision that adds this file.
+Every figure below comes from ngspice on the transistor schematics with the capacitor core extracted from its layout, one `signoff sim doc/crossings/crossings.toml BENCH --corner NAME --out build/crossings/NAME_BENCH` run per testbench and corner, at the revision that records this table. The static DAC figures are for the nominal array, without mismatch. slow_cold_x is the sign-off corner slow_cold under another name, so its convert run is the one of the CI run and was not repeated here.
 
-| Corner | convert codes (inputs 20, 150, 333, 511, 512, 700, 888, 1003) | settle_error_lsb | input_noise_mv |
-|---|---|---|---|
-| slow_cold_x | not run | 0.752, over the 0.5 LSB limit | 0.207 |
-| fast_hot_low | 20, 150, 333, 511, 512, 700, 888, 1003 | 0.0135 | 0.379 |
-| ss_bcs_cold | not run | 0.171 | 0.219 |
-| ff_wcs_hot | not run | 0.0342 | 0.368 |
+| Block | Testbench | Figure | Limit | slow_cold_x | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
+|---|---|---|---|---|---|---|---|
+| whole converter | convert | code_error_lsb | at most 2 LSB | 0 (CI run) | 0 | 0 | 0 |
+| whole converter | convert | model_delta_lsb | at most 1 LSB | 0 (CI run) | 0 | 0 | 0 |
+| inmux, slices, topsw | track | settle_error_lsb | at most 0.5 LSB | 0.014 | 0.019 | 0.002 | 0.049 |
+| comp | noise | input_noise_mv | at most 0.70 mV | 0.218 | 0.402 | 0.232 | 0.389 |
+| topsw | hold | hold_error_lsb | at most 0.25 LSB | 0.0004 | 0.199 | 0.0005 | 0.168 |
+| cdac, trim bank | dacstatic | trim_step_lsb | at most 0.3 LSB | 0.273 | 0.265 | 0.267 | 0.263 |
+| cdac, trim bank | dacstatic | trim_range_lsb | at least 3 LSB | 3.70 | 3.62 | 3.67 | 3.66 |
+| cdac, trim bank | dacstatic | boundary_trimmed_lsb | at most 0.25 LSB | 0.033 | 0.089 | 0.042 | 0.007 |
 
-At fast_hot_low, convert gives code_error_lsb = 0 and model_delta_lsb = 0 with trim word 16, and LP and LN stay between 0.069 and 0.955 V. The note on the operating point of the whole converter covers the start-up failure that this corner first showed.
-
-slow_cold_x is the sign-off corner slow_cold under another name, so its track figure also misses the sign-off row track_settling. The error lies on the top plates. At the sampling instant of the full-scale step, XP is at 0.45103 V and XN at 0.44977 V, while every bottom plate is within 0.1 mV of its target. The array's unit grew from 7 x 7 to 9 x 9 um just before this run, while the switches kept the sizes chosen for the smaller array.
+The convert runs at the crossings converted all eight inputs (20, 150, 333, 511, 512, 700, 888, 1003) exactly, with the trim word 16, and kept LP and LN between 0.030 and 0.922 V. They ran before the testbench got its 50 ps guard on the step after each falling clock edge, with a largest step of 50 ns, so their codes rest on comparator decisions that the simulator could get wrong by a few millivolts (see the design review, R19). The sign-off corners were run again with the guard. No block stopped working or missed a row at a crossing.

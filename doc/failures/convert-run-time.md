@@ -52,3 +52,15 @@ CONVERT_PARALLEL_RUNS=2 /usr/bin/time -v signoff sim signoff/sar10.toml convert 
 The same command with `--corner slow_cold` and `--corner fast_hot` gave the other two corners, and the former figure of 33.0 CPU-minutes came from it on the previous revision.
 
 The two-conversion rows came from copies of the convert deck for the inputs 1003 and 20 with XP and XN saved, run alone with one ngspice thread each.
+
+## The comparator's decision window
+
+A review of these settings showed that the 50 ns largest step also held while the comparator integrates, where a trip testbench of the comparator alone decided inputs of a few millivolts wrongly (design review, R19). The deck now forces a step of at most 200 ps for 35 ns after each falling clock edge, through a bench source of breakpoints on its own node. With the guard the codes stay exact at typ and fast_hot, and a corner costs more again. The extracted array also adds to the time.
+
+| Settings, extracted array | CPU of one run of two conversions, typ | Whole testbench, typ |
+|---|---|---|
+| no guard | 270 to 290 s | 19.5 CPU-minutes (clean-clone CI run) |
+| 50 ps guard | 920 to 1010 s | about 67 CPU-minutes |
+| 200 ps guard | 479 to 491 s | 33 CPU-minutes |
+
+The 200 ps guard is kept. The testbench is therefore over the 20 CPU-minutes a corner that was aimed for, and the row stays on the pending list. A guard only on the ten deciding edges of each conversion, instead of every falling edge, would save about a quarter of the guard's cost.
