@@ -4,10 +4,13 @@ Design review
 The plan of sar10 was reviewed before design work by reviewers who had no part in it. They worked concrete
 cases through it (headroom, range, leakage and settling at the worst corner, the controller's sequences and
 the budgets) and reported only faults that they could show with a failing case. A second reading of the plan
-against the specification added case R8, on the production trim. A review of the first build added R9 to R17,
-and two changes of the architecture, the 9 x 9 um unit and the shared sampling predriver with the comparator's
-output clear, were each read by a reviewer who had no part in them before they were built (R10, R11 and R18
-onwards). Every fix below is in the design, and no limit of the specification was eased.
+against the specification added case R8, on the production trim. A review of the first build added R9 and R12 to R18,
+and two changes of the architecture were each read by a reviewer who had no part in them and got only the
+specification and the change: the 9 x 9 um unit, read before the switches around it were sized (R10, R11), and the
+shared sampling predriver with the comparator's output clear, read after its first build (R19). Every fix
+below is in the design, and no limit of the specification was eased. Two fixes fall short of what was aimed
+for, and both stand on the pending list: the trim step of R14 is 0.273 LSB at slow_cold against a margin of
+0.27 LSB, and convert in R18 and R19 takes about 33 CPU-minutes a corner against 20.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +162,8 @@ onwards). Every fix below is in the design, and no limit of the specification wa
      - One predriver block drives the enables of all twelve sampling slices (194 fewer transistors), and
        the testbench restores trtol with xtrtol=7 and starts closer to its first conversion. X at the 20
        decision instants of two conversions moved by under 0.0004 LSB.
-     - convert prints the CPU time of each run: 18.6 CPU-minutes at typ on the extracted array.
+     - convert prints the CPU time of each run: 19.5 CPU-minutes at typ on the extracted array before the
+       guard of R19, about 33 with it.
    * - R19
      - major
      - Review of the shared predriver: the convert testbench's largest step of 50 ns also held while the
