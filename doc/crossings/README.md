@@ -32,4 +32,4 @@ Every figure below comes from ngspice on the transistor schematics with the capa
 | cdac, trim bank | dacstatic | trim_range_lsb | at least 3 LSB | 3.70 | 3.62 | 3.67 | 3.66 |
 | cdac, trim bank | dacstatic | boundary_trimmed_lsb | at most 0.25 LSB | 0.033 | 0.089 | 0.042 | 0.007 |
 
-The convert runs at the crossings converted all eight inputs (20, 150, 333, 511, 512, 700, 888, 1003) exactly, with the trim word 16, and kept LP and LN between 0.030 and 0.922 V. They ran before the testbench got its 50 ps guard on the step after each falling clock edge, with a largest step of 50 ns, so their codes rest on comparator decisions that the simulator could get wrong by a few millivolts (see the design review, R19). The sign-off corners were run again with the guard. No block stopped working or missed a row at a crossing.
+The convert runs at the crossings converted all eight inputs (20, 150, 333, 511, 512, 700, 888, 1003) exactly, with the trim word 16, and kept LP and LN between 0.030 and 0.922 V. They ran before the testbench got its guard on the step (at most 200 ps for 35 ns after each falling clock edge), with a largest step of 50 ns throughout, so their codes rest on comparator decisions that the simulator could get wrong by a few millivolts (see the design review, R19). The sign-off corners were run again with the guard. No block stopped working or missed a row at a crossing.
