@@ -8,7 +8,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(CONFIGS))
 
-.PHONY: setup all tables vvp synth layout layout-png flow test pytest signoff convert hold plots clean
+.PHONY: setup all tables vvp synth layout layout-png flow test pytest signoff convert hold datasheet clean
 
 all: tables vvp synth layout
 
@@ -68,8 +68,11 @@ convert: setup vvp
 hold: setup
 	signoff sim signoff/sar10.toml hold --corner fast_hot
 
-plots: setup
-	$(PYTHON) scripts/plots.py build/signoff/sar10/spec/dacstatic/typ/command.log typ
+# datasheet plots from the last sign-off run
+RUN ?= build/signoff/sar10
+
+datasheet: setup layout-png
+	$(PYTHON) scripts/plots.py --run $(RUN)
 
 clean:
 	rm -rf build spec

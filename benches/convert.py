@@ -41,6 +41,8 @@ STEP = 50e-9
 # step resolved 0.25 mV at every corner, 1 ns did not.
 FINE_STEP = 200e-12
 FINE_WINDOW = 35e-9
+# Save these only in the first run, for the waveform plot.
+WAVES = ["v(clk)", "v(xdut.trk_top)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.lp)", "v(xdut.ln)"]
 
 
 def differential(code):
@@ -92,7 +94,7 @@ def fine_steps(stop):
     return "pwl(" + " ".join(f"{time:.12g} {value:g}" for time, value in points) + ")"
 
 
-def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
+def deck(header, netlist, word, vdd, codes, measures, stem="convert", waves=None):
     steps = [(0.0, 0.0, 0.0, 0)] + schedule(codes)
     stop = stop_time(len(codes))
     sense = [(time, vd) for time, vd, _, _ in steps]
@@ -152,14 +154,31 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert"):
         ".control",
         "* Restore the default trtol, which ngspice lowers to 1 for XSPICE devices.",
         "set xtrtol=7",
-        f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) i(vdd) i(vref)",
+        f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) i(vdd) i(vref)"
+        + (f" {' '.join(WAVES[:4])}" if waves else ""),
         f"tran {STEP:.3g} {stop:.9g}",
         f"wrdata {stem}_codes.txt v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}",
         *measures,
+        *([f"wrdata {waves} {' '.join(WAVES)}"] if waves else []),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def keep_first_conversion(raw, path, code, vdd):
+    """Cut the waveform dump down to the first conversion, from half a cycle before its track cycle to its end."""
+    data = np.loadtxt(raw, ndmin=2)
+    if data.shape[1] != 2 * len(WAVES) or not np.all(data[:, 2::2] == data[:, :1]):
+        raise ValueError(f"{raw} does not hold {len(WAVES)} waveforms on one time scale")
+    start, stop = FIRST_TRACK - PERIOD / 2, FIRST_TRACK + CYCLES * PERIOD + READ_DELAY
+    kept = data[(data[:, 0] >= start) & (data[:, 0] <= stop)]
+    names = " ".join(name[2:-1].replace("xdut.", "") for name in WAVES)
+    header = (f"first conversion, input at code {code}, vdd {vdd:g} V, "
+              f"track cycle from {FIRST_TRACK:g} s, period {PERIOD:g} s\ntime {names}")
+    np.savetxt(path, np.column_stack([kept[:, 0], kept[:, 1::2]]), fmt=["%.9e"] + ["%.5f"] * len(WAVES), header=header)
+    Path(raw).unlink()
+    return len(kept)
 
 
 def read_codes(path, vdd, count):
@@ -270,14 +289,19 @@ def main():
     runs = []
     for index in selected_groups():
         group, stem = GROUPS[index], f"convert_{index}"
-        text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))), stem)
+        waves = f"{stem}_waves_all.txt" if not runs else None
+        text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))), stem, waves)
         runs.append((group, stem, text))
+    first_stem = runs[0][1]
     found = {"lp_min": np.inf, "ln_min": np.inf, "lp_max": -np.inf, "ln_max": -np.inf}
     converted = {}
     for group, stem, values in in_parallel(folder, runs, names):
         for name, value in values.items():
             found[name] = min(found[name], value) if name.endswith("min") else max(found[name], value)
         got = read_codes(folder / f"{stem}_codes.txt", vdd, len(group))
+        if stem == first_stem:
+            rows = keep_first_conversion(folder / f"{stem}_waves_all.txt", folder / "convert_waves.txt.gz", group[0], vdd)
+            print(f"{stem}: kept {rows} time points of the first conversion in convert_waves.txt.gz", flush=True)
         converted.update(zip(group, got))
         print(f"{stem}: inputs {group} converted {got}", flush=True)
     if sorted(converted) != sorted(TEST_CODES):

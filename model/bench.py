@@ -1,5 +1,6 @@
 """Model run at one corner: array from block simulations, then trimmed mismatch draws."""
 
+import json
 import os
 import re
 import subprocess
@@ -32,6 +33,17 @@ def comparator_noise(folder):
     return float(found[-1]) * 1e-3
 
 
+def write_parameters(parameters, path):
+    """Save the parameters, draw count and seed of the run as JSON, so that the draws can be rebuilt."""
+    record = {name: value for name, value in parameters.__dict__.items() if name != "leak"}
+    record = {name: list(value) if isinstance(value, tuple) else value for name, value in record.items()}
+    leak = parameters.leak
+    record["leak"] = None if leak is None else {name: [float(value) for value in getattr(leak, name)]
+                                                for name in ("volts", "x_amps", "l_amps")}
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "draws": DRAWS, "seed": SEED, "parameters": record}
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     print("extracting the array at this corner", flush=True)
@@ -43,6 +55,7 @@ def main():
           f"noise {noise * 1e3:.3f} mV", flush=True)
     volts, leak_x = parameters.leak.volts, parameters.leak.x_amps
     print(f"leakage of X at {volts[0]:.2f} V and {volts[-1]:.2f} V: {leak_x[0] * 1e9:.3f} and {leak_x[-1] * 1e9:.3f} nA", flush=True)
+    write_parameters(parameters, folder / "model_parameters.json")
     worst, words, _ = draws.run(parameters, DRAWS, SEED, progress=20)
     print(f"trim words from {min(words)} to {max(words)}")
     print(f"dnl_lsb = {worst['dnl']:.4f}")

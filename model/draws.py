@@ -80,23 +80,30 @@ def sine_codes(positive, negative, noise, rng, cycles=67, samples=4096, amplitud
     return convert(positive, negative, VCM + vd / 2, VCM - vd / 2, noise=at_comparator, rng=rng, leak=leak), cycles, samples
 
 
-def run(parameters, draws, seed, progress=None):
-    """Worst DNL, INL and SNDR of draws trimmed arrays, with the words chosen."""
+def each_draw(parameters, draws, seed):
+    """Trimmed arrays one draw at a time, with the word chosen, the DNL and INL and the sine codes."""
     rng = np.random.default_rng(seed)
-    worst = {"dnl": 0.0, "inl": 0.0, "sndr": np.inf}
-    words, errors = [], []
     for index in range(draws):
         (positive, negative), word, error_at = trimmed_pair(parameters, rng)
         levels = linearity.transitions(positive, negative, np.arange(1, CODES), leak=parameters.leak)
         dnl, inl = linearity.dnl_inl(levels)
         codes, cycles, samples = sine_codes(positive, negative, parameters.noise, rng, leak=parameters.leak)
-        worst["dnl"] = max(worst["dnl"], float(np.abs(dnl).max()))
-        worst["inl"] = max(worst["inl"], float(np.abs(inl).max()))
-        worst["sndr"] = min(worst["sndr"], linearity.sndr_db(codes, cycles, samples))
-        words.append(word)
-        errors.append(error_at(word))
-        if progress and (index + 1) % progress == 0:
-            print(f"draw {index + 1}/{draws}: worst DNL {worst['dnl']:.3f} LSB, INL {worst['inl']:.3f} LSB, "
+        yield {"index": index, "word": word, "error": error_at(word), "dnl": dnl, "inl": inl, "codes": codes,
+               "cycles": cycles, "samples": samples, "sndr": linearity.sndr_db(codes, cycles, samples)}
+
+
+def run(parameters, draws, seed, progress=None):
+    """Worst DNL, INL and SNDR of draws trimmed arrays, with the words chosen."""
+    worst = {"dnl": 0.0, "inl": 0.0, "sndr": np.inf}
+    words, errors = [], []
+    for draw in each_draw(parameters, draws, seed):
+        worst["dnl"] = max(worst["dnl"], float(np.abs(draw["dnl"]).max()))
+        worst["inl"] = max(worst["inl"], float(np.abs(draw["inl"]).max()))
+        worst["sndr"] = min(worst["sndr"], draw["sndr"])
+        words.append(draw["word"])
+        errors.append(draw["error"])
+        if progress and (draw["index"] + 1) % progress == 0:
+            print(f"draw {draw['index'] + 1}/{draws}: worst DNL {worst['dnl']:.3f} LSB, INL {worst['inl']:.3f} LSB, "
                   f"SNDR {worst['sndr']:.1f} dB", flush=True)
     return worst, words, errors
 

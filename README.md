@@ -44,11 +44,7 @@ The boundary rows draw 10 mismatch samples at each corner, and every draw chose 
 
 L stays between -0.02 and 0.82 V at typ and between 0.03 and 0.85 V at slow_cold in the convert runs, as the plan expects, but between 0.18 and 1.07 V at fast_hot, about 0.2 V higher. The codes are exact there and the model agrees, and the cause of the shift has not been found yet. It is listed in signoff/pending.
 
-![Boundary error against trim word at typ](doc/plots/trim_typ.png)
-
-![DNL and INL of the worst trimmed draw](doc/plots/dnl_inl_model.png)
-
-`make plots` draws the first plot from the nominal dacstatic run at typ of the last sign-off run, and the second from the model with the design's parameters (122.9 fF unit, C_extra of 4.5 units, bank step C_extra / 496), using the same seed as the model testbench.
+The datasheet (doc/datasheet.md) holds the plots of these figures. `make datasheet` draws them again from the last sign-off run (RUN=build/signoff/sar10 by default).
 
 The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. Both configurations end with `SIGNOFF PASS` in that run. signoff/pending still lists what the specification asks for and is not built or not understood yet: the second circuit fault (one that moves a figure of the model), the trim step margin and the L range at fast_hot.
 
