@@ -17,7 +17,12 @@ from model import array, draws, extract  # noqa: E402
 
 PERIOD = 1e-6
 CYCLES = 12
-FIRST_TRACK = 3.5e-6
+# Hold the clock after its first pulse while VCM settles. The operating point is solved before the
+# controller has set its outputs, so the first pulse moves every bottom plate at once and moved VCM
+# by as much as 0.24 V (fast_hot), which its divider takes back with a time constant of about 30 us
+# in track at typ.
+SETTLE = 150e-6
+FIRST_TRACK = 3.5e-6 + SETTLE
 TEST_CODES = [20, 150, 333, 511, 512, 700, 888, 1003]
 TEMPERATURE_CODES = {333, 700}
 # Split the inputs into runs of two conversions that go in parallel, one ngspice thread each.
@@ -79,10 +84,25 @@ def stop_time(count):
     return FIRST_TRACK + CYCLES * PERIOD * count + READ_DELAY + 0.05e-6
 
 
+def rising_edges(stop):
+    """Times at which CLK starts to rise, up to stop: one pulse, then the running clock after SETTLE."""
+    first = PERIOD / 2 - 2.5e-9
+    running = (first + SETTLE + PERIOD * index for index in range(1, int((stop - SETTLE) / PERIOD) + 1))
+    return [first] + [time for time in running if time < stop]
+
+
 def falling_edges(stop):
     """Times at which CLK starts to fall, up to stop."""
-    first = PERIOD - 2.5e-9
-    return [first + PERIOD * index for index in range(int((stop - first) / PERIOD) + 1) if first + PERIOD * index < stop]
+    return [time + PERIOD / 2 for time in rising_edges(stop) if time + PERIOD / 2 < stop]
+
+
+def clock(stop, edge=5e-9):
+    """PWL text for CLK with edges of the given length."""
+    points = ["0 0"]
+    for time in rising_edges(stop):
+        fall = time + PERIOD / 2
+        points += [f"{time:.9g} 0", f"{time + edge:.9g} {{vdd}}", f"{fall:.9g} {{vdd}}", f"{fall + edge:.9g} 0"]
+    return "pwl(" + " ".join(points) + ")"
 
 
 def fine_steps(stop):
@@ -130,7 +150,7 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert", waves=None
     lines += [
         "",
         "* logic inputs",
-        f"Vclk clk 0 pulse(0 {{vdd}} {PERIOD / 2 - 2.5e-9:.9g} 5n 5n {PERIOD / 2 - 5e-9:.9g} {PERIOD:.9g})",
+        f"Vclk clk 0 {clock(stop)}",
         f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 5e-9:.9g} {{vdd}})",
         f"Vsel sel 0 {pwl(select)}",
     ]
@@ -154,7 +174,7 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert", waves=None
         ".control",
         "* Restore the default trtol, which ngspice lowers to 1 for XSPICE devices.",
         "set xtrtol=7",
-        f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) i(vdd) i(vref)"
+        f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) v(xdut.vcm) i(vdd) i(vref)"
         + (f" {' '.join(WAVES[:4])}" if waves else ""),
         f"tran {STEP:.3g} {stop:.9g}",
         f"wrdata {stem}_codes.txt v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}",
@@ -211,6 +231,10 @@ def worst_error(codes, expected):
 def extremes(stop):
     window = f"from={FIRST_TRACK + 2 * PERIOD:.9g} to={stop:.9g}"
     return [f"meas tran {node}_{kind} {kind} v(xdut.{node}) {window}" for node in ("lp", "ln") for kind in ("min", "max")]
+
+
+def settled():
+    return [f"meas tran vcm_track find v(xdut.vcm) at={FIRST_TRACK:.9g}"]
 
 
 def start(folder, text, stem):
@@ -286,16 +310,18 @@ def main():
 
     # Convert the inputs in parallel runs
     names = ["lp_min", "lp_max", "ln_min", "ln_max"]
+    measured = names + ["vcm_track"]
     runs = []
     for index in selected_groups():
         group, stem = GROUPS[index], f"convert_{index}"
         waves = f"{stem}_waves_all.txt" if not runs else None
-        text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))), stem, waves)
+        text = deck(header, netlist, word, vdd, group, extremes(stop_time(len(group))) + settled(), stem, waves)
         runs.append((group, stem, text))
     first_stem = runs[0][1]
     found = {"lp_min": np.inf, "ln_min": np.inf, "lp_max": -np.inf, "ln_max": -np.inf}
     converted = {}
-    for group, stem, values in in_parallel(folder, runs, names):
+    for group, stem, values in in_parallel(folder, runs, measured):
+        print(f"{stem}: VCM at the first track cycle {values.pop('vcm_track'):.4f} V", flush=True)
         for name, value in values.items():
             found[name] = min(found[name], value) if name.endswith("min") else max(found[name], value)
         got = read_codes(folder / f"{stem}_codes.txt", vdd, len(group))

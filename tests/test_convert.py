@@ -73,9 +73,9 @@ def test_runs_cover_every_input_once():
 
 
 def test_fine_steps_cover_each_decision_window():
-    stop = 5.2e-6
+    stop = convert.SETTLE + 5.2e-6
     edges = convert.falling_edges(stop)
-    assert edges == pytest.approx([0.9975e-6 + index * 1e-6 for index in range(5)])
+    assert edges == pytest.approx([0.9975e-6] + [convert.SETTLE + 0.9975e-6 + index * 1e-6 for index in range(1, 5)])
     text = convert.fine_steps(stop)
     times = np.array([float(value) for value in text[4:-1].split()[0::2]])
     assert np.all(np.diff(times) > 0)
@@ -84,3 +84,14 @@ def test_fine_steps_cover_each_decision_window():
         assert inside[0] == pytest.approx(edge)
         assert inside[-1] == pytest.approx(edge + convert.FINE_WINDOW)
         assert np.diff(inside).max() <= convert.FINE_STEP * 1.001
+
+
+def test_clock_waits_for_vcm_then_starts_the_first_track_cycle():
+    rises = convert.rising_edges(convert.stop_time(2))
+    assert rises[0] < convert.RESET_RELEASE < convert.SETTLE < rises[1]
+    # The release takes two rising edges, and the third starts the first track cycle.
+    assert rises[3] + 2.5e-9 == pytest.approx(convert.FIRST_TRACK)
+    assert np.diff(rises[1:]) == pytest.approx(np.full(len(rises) - 2, convert.PERIOD))
+    text = convert.clock(convert.stop_time(2))
+    times = [float(value) for value in text[4:-1].split()[0::2]]
+    assert times == sorted(times) and len(times) == 1 + 4 * len(rises)

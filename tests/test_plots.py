@@ -151,12 +151,15 @@ def write_raw(path, columns_of_time):
 
 
 def test_dump_keeps_the_first_conversion(tmp_path):
-    write_raw(tmp_path / "raw.txt", conversion())
+    # Move the dump so that its track cycle at 3.5 us falls on the testbench's first one.
+    shift = convert.FIRST_TRACK - 3.5e-6
+    time, columns = conversion()
+    write_raw(tmp_path / "raw.txt", (time + shift, columns))
     rows = convert.keep_first_conversion(tmp_path / "raw.txt", tmp_path / "waves.txt.gz", 1003, 1.08)
     waves, code, vdd = plots.read_waves(tmp_path / "waves.txt.gz")
     assert (code, vdd) == (1003, 1.08)
     assert rows == waves["time"].size
-    assert waves["time"][0] == pytest.approx(3e-6) and waves["time"][-1] == pytest.approx(15.6e-6)
+    assert waves["time"][0] == pytest.approx(shift + 3e-6) and waves["time"][-1] == pytest.approx(shift + 15.6e-6)
     assert not (tmp_path / "raw.txt").exists()
 
 
