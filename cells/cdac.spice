@@ -83,20 +83,20 @@ XCBP XP LP cap_cmim w=9u l=9u $ bridge unit, the bank adds C_extra / 31
 * Keep every bank switch at minimum size. The set gate's channel and junctions move onto L with
 * its bit and take about 1/31 of their capacitance from the bridge, which made the step from
 * word 15 to 16 0.36 LSB with 0.3 um switches. A 0.13 um channel also leaks less when off than a 0.5 um one.
-XCTP0_00 XP TP0_0 cap_cmim w=1.6u l=1.6u $ 4.1 fF, three in series with the drawn inner-node parasitic make the 1.11 fF step
-XCTP0_01 TP0_0 TP0_1 cap_cmim w=1.6u l=1.6u
-XCTP0_02 TP0_1 TP0 cap_cmim w=1.6u l=1.6u
+XCTP0_00 XP TP0_0 cap_cmim w=1.57u l=1.57u $ 3.95 fF, three in series with the drawn inner-node parasitic make the 1.11 fF step; 1.6 um made the step from word 2 to 3 0.272 LSB at slow_cold
+XCTP0_01 TP0_0 TP0_1 cap_cmim w=1.57u l=1.57u
+XCTP0_02 TP0_1 TP0 cap_cmim w=1.57u l=1.57u
 XMSP0N TP0 TRIM0 LP VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
 XMSP0P TP0 TRIMB0 LP NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
 XMCP0N TP0 TRIMB0 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
 XMCP0P TP0 TRIM0 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
-XCTP1_00 XP TP1_0 cap_cmim w=1.67u l=1.67u $ 4.45 fF, bit 2 alone and half of it here, step = C_extra / (31 * 16) at 4.5 units
-XCTP1_01 TP1_0 TP1 cap_cmim w=1.67u l=1.67u
+XCTP1_00 XP TP1_0 cap_cmim w=1.7u l=1.7u $ 4.6 fF, two in series with the inner-node parasitic weigh half of bit 2; 1.67 um gave 0.486 of it
+XCTP1_01 TP1_0 TP1 cap_cmim w=1.7u l=1.7u
 XMSP1N TP1 TRIM1 LP VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
 XMSP1P TP1 TRIMB1 LP NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
 XMCP1N TP1 TRIMB1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
 XMCP1P TP1 TRIM1 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
-XCTP2_00 XP TP2 cap_cmim w=1.67u l=1.67u
+XCTP2_00 XP TP2 cap_cmim w=1.67u l=1.67u $ 4.45 fF, bank size: bit 2 alone, step = C_extra / (31 * 16) at 4.5 units
 XMSP2N TP2 TRIM2 LP VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
 XMSP2P TP2 TRIMB2 LP NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
 XMCP2N TP2 TRIMB2 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
@@ -191,15 +191,15 @@ XCSN_2 LN VSS cap_cmim w=9u l=6.7u
 XCBN XN LN cap_cmim w=9u l=9u
 
 * trim bank, N side
-XCTN0_00 XN TN0_0 cap_cmim w=1.6u l=1.6u
-XCTN0_01 TN0_0 TN0_1 cap_cmim w=1.6u l=1.6u
-XCTN0_02 TN0_1 TN0 cap_cmim w=1.6u l=1.6u
+XCTN0_00 XN TN0_0 cap_cmim w=1.57u l=1.57u
+XCTN0_01 TN0_0 TN0_1 cap_cmim w=1.57u l=1.57u
+XCTN0_02 TN0_1 TN0 cap_cmim w=1.57u l=1.57u
 XMSN0N TN0 TRIM0 LN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
 XMSN0P TN0 TRIMB0 LN NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
 XMCN0N TN0 TRIMB0 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V
 XMCN0P TN0 TRIM0 VCM NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same size as the set gate
-XCTN1_00 XN TN1_0 cap_cmim w=1.67u l=1.67u
-XCTN1_01 TN1_0 TN1 cap_cmim w=1.67u l=1.67u
+XCTN1_00 XN TN1_0 cap_cmim w=1.7u l=1.7u
+XCTN1_01 TN1_0 TN1 cap_cmim w=1.7u l=1.7u
 XMSN1N TN1 TRIM1 LN VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 1.2 MOhm worst with the PMOS at 0.55 V, 15 ns on 12 fF: ron_nmos slow_cold L=0.13u, 0.44 MOhm um
 XMSN1P TN1 TRIMB1 LN NW sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ ron_pmos slow_cold L=0.13u, 0.31 MOhm um at 0.55 V
 XMCN1N TN1 TRIMB1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 0.14 MOhm at VCM: ron_nmos slow_cold L=0.13u, 20 kOhm um at 0.45 V

@@ -8,9 +8,8 @@ against the specification added case R8, on the production trim. A review of the
 and two changes of the architecture were each read by a reviewer who had no part in them and got only the
 specification and the change: the 9 x 9 um unit, read before the switches around it were sized (R10, R11), and the
 shared sampling predriver with the comparator's output clear, read after its first build (R19). Every fix
-below is in the design, and no limit of the specification was eased. Two fixes fall short of what was aimed
-for, and both stand on the pending list: the trim step of R14 is 0.273 LSB at slow_cold against a margin of
-0.27 LSB, and convert in R18 and R19 takes about 33 CPU-minutes a corner against 20.
+below is in the design, and no limit of the specification was eased. One fix falls short of what was aimed
+for and stands on the pending list: convert in R18 and R19 takes about 33 CPU-minutes a corner against 20.
 
 .. list-table::
    :header-rows: 1
@@ -133,9 +132,10 @@ for, and both stand on the pending list: the trim step of R14 is 0.273 LSB at sl
      - The trim step was 0.291 LSB at fast_hot, 3 % under 0.3 LSB. On the first drawn array, bit 0 (four
        MIMs in series) weighed 0.18 LSB instead of 0.25, because the string's inner nodes carry about a tenth
        of a capacitor to ground, and the step from word 3 to 4 grew to 0.326 LSB.
-     - C_extra is 4.5 units and the bank step C_extra / 496. Bit 0 is three 1.6 um MIMs in series, which
-       gives 0.26 LSB with the drawn parasitic.
-     - dacstatic at every corner: 0.262 LSB step at typ on the extracted array.
+     - C_extra is 4.5 units and the bank step C_extra / 496. Bit 0 is three 1.57 um MIMs in series and bit 1
+       two 1.7 um MIMs in series, which weigh about 0.25 and 0.5 of bit 2 with the drawn parasitic.
+     - dacstatic at every corner: 0.260, 0.262 and 0.264 LSB step at typ, slow_cold and fast_hot on the
+       extracted array.
    * - R15
      - minor
      - The hold testbench had no row, so sign-off never ran it, and it used a guessed 2.6 pF and gain of 0.87

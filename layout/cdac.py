@@ -71,8 +71,9 @@ SPINE = ["VSS", "NW", "VCM", "TRIM0", "TRIMB0", "TRIM1", "TRIMB1", "TRIM2", "TRI
 SPINE_PITCH = 0.6
 SLICE_PITCH = 5.2
 # The inner nodes of a series string carry about a tenth of a capacitor to ground, so bit 0 is three
-# smaller capacitors in series rather than four of the bank size.
-BANK_BITS = {0: ("series", 3, 1.6), 1: ("series", 2, BANK), 2: ("series", 1, BANK), 3: ("parallel", 2, BANK), 4: ("parallel", 4, BANK)}
+# smaller capacitors in series rather than four of the bank size, and bit 1's pair is grown to 1.7 um
+# to weigh half of bit 2.
+BANK_BITS = {0: ("series", 3, 1.57), 1: ("series", 2, 1.7), 2: ("series", 1, BANK), 3: ("parallel", 2, BANK), 4: ("parallel", 4, BANK)}
 TIE_AT = 4.9
 SET_P_AT = 7.5
 CLEAR_P_AT = 6.3
@@ -84,6 +85,7 @@ TP_STACK = 16.0
 X_BUS = (INNER - 4.0, INNER - 1.0)
 BANK_OUTER = INNER - 6.0
 SERIES_PITCH = 5.3
+STRAP_SPACE = 1.645
 PARALLEL_PITCH = 2.3
 
 
@@ -343,17 +345,24 @@ def draw_bank_caps(side, bit, row_y):
         side.box(METAL5, inner - MIM_ENCLOSURE, row_y - half - MIM_ENCLOSURE, outer + MIM_ENCLOSURE, row_y + half + MIM_ENCLOSURE)
         side.box(TOPMETAL1, inner + 0.015, row_y - 0.82, outer - 0.015, row_y + 0.82)
         last_inner = inner - MIM_ENCLOSURE
+        x_start = outer - 0.015
     else:
+        plates = []
         for index in range(count):
             u_outer = outer - SERIES_PITCH * index
-            cmim(side, u_outer - size, row_y - size / 2, size, size, min_plate=1.64)
-            if index + 1 < count:
-                # bottom plate up to the next capacitor's top plate
-                side.box(METAL5, u_outer - 4.43, row_y - 0.5, u_outer - size - MIM_ENCLOSURE + 0.1, row_y + 0.5)
-                side.box(TOPVIA1, u_outer - 4.33, row_y - 0.21, u_outer - 3.91, row_y + 0.21)
-                side.box(TOPMETAL1, u_outer - SERIES_PITCH - 1.655, row_y - 0.82, u_outer - 3.3, row_y + 0.82)
+            plates.append(cmim(side, u_outer - size, row_y - size / 2, size, size, min_plate=1.64))
+
+        # Bring each bottom plate up to the next top plate. The strap stops one TM1.b space short of the
+        # top plate beside its via, so that a larger capacitor keeps the space.
+        for index, (plate, following) in enumerate(zip(plates, plates[1:])):
+            mim_inner = outer - SERIES_PITCH * index - size
+            strap_end = plate[0] - STRAP_SPACE
+            side.box(METAL5, strap_end - 1.13, row_y - 0.5, mim_inner - MIM_ENCLOSURE + 0.1, row_y + 0.5)
+            side.box(TOPVIA1, strap_end - 1.03, row_y - 0.21, strap_end - 0.61, row_y + 0.21)
+            side.box(TOPMETAL1, following[0], row_y - 0.82, strap_end, row_y + 0.82)
         last_inner = outer - SERIES_PITCH * (count - 1) - size - MIM_ENCLOSURE
-    side.box(TOPMETAL1, outer - 0.015, row_y - 0.82, X_BUS[0], row_y + 0.82)
+        x_start = min(outer - 0.015, plates[0][2])
+    side.box(TOPMETAL1, x_start, row_y - 0.82, X_BUS[0], row_y + 0.82)
 
     # bottom node down to Metal2
     side.box(METAL5, TP_STACK - 0.25, row_y - 0.5, last_inner + 0.1, row_y + 0.5)

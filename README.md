@@ -27,8 +27,8 @@ The figures in this section come from the whole sign-off run of the clean-clone 
 | track settling, worst of three steps | at most 0.5 LSB | | 0.014 | | extracted |
 | boundary error after trim, worst of 10 draws | at most 0.25 LSB | | | 0.121 (worst of 30) | extracted |
 | boundary error at mid-code, worst of 10 draws | at most 3 LSB | | | 0.121 (worst of 30) | extracted |
-| trim range | at least 3 LSB | 3.69 | 3.70 | 3.62 | extracted |
-| trim step | at most 0.3 LSB | 0.262 | 0.273 | 0.265 | extracted |
+| trim range | at least 3 LSB | 3.69 | 3.71 | 3.62 | extracted |
+| trim step | at most 0.3 LSB | 0.260 | 0.262 | 0.264 | extracted |
 | DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.453 | 0.463 | 0.462 | model |
 | INL, worst of 200 trimmed draws | below 1.5 LSB | 0.286 | 0.273 | 0.321 | model |
 | input-referred noise (kT/C and comparator .noise) | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | extracted, estimate from .noise |
@@ -40,13 +40,13 @@ The figures in this section come from the whole sign-off run of the clean-clone 
 | controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
 | controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.272 ns, 0.115 ns | | | routed |
 
-The boundary rows draw 10 mismatch samples at each corner, and every draw chose the mid-code word 16, so the trimmed and untrimmed figures are equal. The worst single boundary step, which no trim reaches, is 0.08, 0.12 and 0.21 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.37 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.27 uW from VDD, 1.08 uW from VREF and 3.27 uW for the controller, which is over the plan's 2.0 uW line (see the note on controller power). The trim step at slow_cold meets the limit but not the 0.27 LSB margin aimed for (see the note on the trim step margin). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on C_x = 3.77 pF with a gain of 0.94 from the sampled plates to X, both read from the array in the same testbench.
+The boundary rows draw 10 mismatch samples at each corner, and every draw chose the mid-code word 16, so the trimmed and untrimmed figures are equal. The worst single boundary step, which no trim reaches, is 0.08, 0.12 and 0.21 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.37 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.27 uW from VDD, 1.08 uW from VREF and 3.27 uW for the controller, which is over the plan's 2.0 uW line (see the note on controller power). The trim range and trim step rows come from the nominal runs `signoff sim signoff/sar10.toml dacstatic --corner CORNER --samples 0` after bits 0 and 1 of the bank were resized, and the trim step is within the 0.27 LSB margin aimed for at every corner (see the note on the trim step margin). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on C_x = 3.77 pF with a gain of 0.94 from the sampled plates to X, both read from the array in the same testbench.
 
 L stays between -0.02 and 0.82 V at typ and between 0.03 and 0.85 V at slow_cold in the convert runs, as the plan expects, but between 0.18 and 1.07 V at fast_hot, about 0.2 V higher. The codes are exact there and the model agrees, and the cause of the shift has not been found yet. It is listed in signoff/pending.
 
 The datasheet (doc/datasheet.md) holds the plots of these figures. `make datasheet` draws them again from the last sign-off run (RUN=build/signoff/sar10 by default).
 
-The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. Both configurations end with `SIGNOFF PASS` in that run. signoff/pending still lists what the specification asks for and is not built or not understood yet: the second circuit fault (one that moves a figure of the model), the trim step margin and the L range at fast_hot.
+The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. Both configurations end with `SIGNOFF PASS` in that run. signoff/pending still lists what the specification asks for and is not built or not understood yet: the second circuit fault (one that moves a figure of the model) and the L range at fast_hot.
 
 ## Getting started
 
@@ -111,7 +111,7 @@ Each side is a grid of 10 by 12 slots at a 13 um pitch, each holding one 9 x 9 u
 
 Units are drawn as the kit's cmim PCell draws them. At 9 um the MIM, Metal5, Vmim and TopMetal1 shapes of one unit equal the PCell's exactly (XOR in KLayout). Top plates are joined on TopMetal1 by jumpers between neighbours of the same net, and every unit carries the same TopMetal1 stubs reaching 0.5 um past the edge of its own Metal5 on all four sides, so a unit with a jumper sees the same edge as one without. X and L leave each array on TopMetal2 over the inner ring column. Each bottom plate drops through a Metal4 island to a Metal3 bit line, and the bit lines run under a Metal4 shield on VSS to Metal2 buses under the top ring row (bits 5 to 10) and the bottom ring row (bits 0 to 4 and 11). The bridge's bottom plate runs on Metal3 to the L line of the bank.
 
-The bank capacitors are 1.67 um MIMs as the PCell draws them, except that the top plate is widened from 1.26 to 1.64 um, because the PCell's plate breaks TM1.a at this size. Bit 0 is three 1.6 um MIMs in series. The inner nodes of a drawn series string carry about a tenth of a capacitor to ground, so four 1.67 um MIMs in series gave bit 0 only 0.18 LSB and a trim step of 0.326 LSB. The bank switches and the well ties are drawn like the kit's PCells at 0.15 and 0.3 um width, with a gate contact added above each gate. One well tie sits in each bank, with its gate and source swapped between the sides.
+The bank capacitors are 1.67 um MIMs as the PCell draws them, except that the top plate is widened from 1.26 to 1.64 um, because the PCell's plate breaks TM1.a at this size. Bit 0 is three 1.57 um MIMs in series and bit 1 two 1.7 um MIMs in series. The inner nodes of a drawn series string carry about a tenth of a capacitor to ground, so four 1.67 um MIMs in series gave bit 0 only 0.18 LSB and a trim step of 0.326 LSB, and two 1.67 um MIMs gave bit 1 only 0.486 of bit 2. Each TopMetal1 strap of a string stops 1.645 um from the top plate beside its via, which keeps TM1.b for either size. The bank switches and the well ties are drawn like the kit's PCells at 0.15 and 0.3 um width, with a gate contact added above each gate. One well tie sits in each bank, with its gate and source swapped between the sides.
 
 The script takes the unit side (`--unit`, 9 by default) and the lengths of the range shunts (`--shunts 9,9,6.7` by default; each shunt is as wide as the unit) as options. The schematic cells/cdac.spice must be changed to match. The third shunt is cut to 6.7 um so that word 16 sits at the centre of the bank in the whole converter, where L also carries the top-plate switch and the wire to it.
 
@@ -124,9 +124,9 @@ The script takes the unit side (`--unit`, 9 by default) and the lengths of the r
 | wiring capacitance, whole core | 2876 fF |
 | wiring capacitance to VSS of XP, XN | 69.8 fF each |
 | wiring capacitance to VSS of LP, LN | 95.8 fF each |
-| boundary error at word 16, worst of the draws (limit at most 3 LSB) | 0.125 LSB (0.052 to 0.125) |
-| boundary error at word 0, draws | +3.77 to +3.85 LSB |
-| boundary error at word 31, draws | -3.81 to -3.75 LSB |
+| boundary error at word 16, worst of the draws (limit at most 3 LSB) | 0.114 LSB (0.057 to 0.114) |
+| boundary error at word 0, draws | +3.78 to +3.84 LSB |
+| boundary error at word 31, draws | -3.82 to -3.77 LSB |
 
 The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole converter, with the top-plate switch and its wire on L, the static DAC testbench reads 0.001 LSB there (`signoff sim signoff/sar10.toml dacstatic --corner typ --samples 0`).
 
