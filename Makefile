@@ -24,19 +24,22 @@ $(VENV)/bin/pytest: requirements.txt
 tables: setup
 	$(PYTHON) scripts/tables.py
 
-# controller for d_cosim
+# controller for d_cosim, with the kit's clock gate model
+# Icarus declines the specify blocks of the kit's models, so its messages go to a log.
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 vvp: build/sar_ctrl.vvp
 
 build/sar_ctrl.vvp: rtl/sar_ctrl.sv
 	mkdir -p build
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -o $@ -l $(STDCELL)/verilog/sg13g2_udp.v -l $(STDCELL)/verilog/sg13g2_stdcell.v $< \
+	  > build/sar_ctrl.vvp.log 2>&1 || { cat build/sar_ctrl.vvp.log; exit 1; }
 
 # controller synthesis and layout
 synth: build/synth/sar_ctrl.v
 
 build/synth/sar_ctrl.v: rtl/sar_ctrl.sv
 	mkdir -p build/synth
-	yosys -q -p "read_slang $<; synth -top sar_ctrl; dfflibmap -liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; abc -liberty $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean; write_verilog -noattr $@"
+	yosys -q -p "read_liberty -lib $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang $<; synth -top sar_ctrl; dfflibmap -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; abc -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean; write_verilog -noattr $@"
 
 # capacitor core layout and its picture
 layout: setup

@@ -13,11 +13,23 @@ case $bench in
 esac
 
 work=${SIGNOFF_DIR:-build/logic}
+models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 mkdir -p "$work"
 
-# Build and run
+# Build with the kit's clock gate model
+# Icarus declines the specify blocks of the kit's models, so its messages
+# about the kit's file stay in the build log and the rest are printed.
 echo "logic: building $bench"
-iverilog -g2012 -Wall -o "$work/$bench.vvp" rtl/sar_ctrl.sv "tests/logic/$bench.sv"
+if ! iverilog -g2012 -Wall -o "$work/$bench.vvp" -l "$models/sg13g2_udp.v" \
+    -l "$models/sg13g2_stdcell.v" rtl/sar_ctrl.sv "tests/logic/$bench.sv" \
+    > "$work/$bench.build.log" 2>&1; then
+  cat "$work/$bench.build.log"
+  echo "logic: $bench did not build" >&2
+  exit 1
+fi
+grep -v "^$models/" "$work/$bench.build.log" || true
+
+# Run
 echo "logic: running $bench"
 vvp -n "$work/$bench.vvp" | tee "$work/$bench.log"
 

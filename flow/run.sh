@@ -47,6 +47,7 @@ fi
 echo "route_violations = $violations"
 
 # Time each corner on its own
+negative=()
 for corner in slow fast; do
   case $corner in
     slow) liberty=$stdcell_lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
@@ -60,12 +61,34 @@ for corner in slow fast; do
     echo "flow: OpenSTA failed at the $corner corner" >&2
     exit 1
   fi
-  slack=$(sed -nE "s/^slack_${corner}_ns = (-?[0-9.]+)$/\1/p" "$report")
-  if [[ -z $slack ]] || grep -qE '^Error' "$report"; then
+  if grep -qE '^Error' "$report"; then
     tail -n 20 "$report"
-    echo "flow: no slack in $report" >&2
+    echo "flow: OpenSTA reported an error at the $corner corner" >&2
     exit 1
   fi
-  grep -E "^(setup|hold)_${corner}_ns" "$report"
-  echo "slack_${corner}_ns = $slack"
+
+  # Fail on a missing or negative slack
+  # Setup and hold cover every register, the gated ones included, and the
+  # gate figures are the enable checks of the clock gates alone.
+  grep -E "^clock_gates_${corner} = [0-9]+$" "$report" || {
+    echo "flow: no clock gate count in $report" >&2
+    exit 1
+  }
+  for check in gate_setup gate_hold setup hold slack; do
+    value=$(sed -nE "s/^${check}_${corner}_ns = (-?[0-9.]+)$/\1/p" "$report")
+    if [[ -z $value ]]; then
+      tail -n 20 "$report"
+      echo "flow: no ${check}_${corner}_ns in $report" >&2
+      exit 1
+    fi
+    echo "${check}_${corner}_ns = $value"
+    if [[ $value == -* ]]; then
+      negative+=("${check}_${corner}_ns")
+    fi
+  done
 done
+
+if ((${#negative[@]})); then
+  echo "flow: negative slack in ${negative[*]}" >&2
+  exit 1
+fi

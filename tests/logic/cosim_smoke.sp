@@ -1,7 +1,7 @@
 * sar_ctrl under d_cosim
 
 * Build the model and run from the project root:
-*   iverilog -g2012 -o build/sar_ctrl.vvp rtl/sar_ctrl.sv
+*   make vvp
 *   ngspice -b tests/logic/cosim_smoke.sp
 * The trial and the comparator are behavioural here, because the deck checks
 * the controller's schedule and codes, not the analog blocks.
