@@ -5,10 +5,11 @@ set -euo pipefail
 
 cd "$(dirname "$0")/.."
 
-bench=${1:?usage: benches/logic.sh tb_sar_ctrl|tb_reset}
+bench=${1:?usage: benches/logic.sh tb_sar_ctrl|tb_reset|tb_upset}
 case $bench in
   tb_sar_ctrl) figure=failures ;;
   tb_reset) figure=unknown_outputs ;;
+  tb_upset) figure=stuck_states ;;
   *) echo "logic: unknown testbench $bench" >&2; exit 2 ;;
 esac
 

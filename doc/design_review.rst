@@ -7,9 +7,9 @@ the budgets) and reported only faults that they could show with a failing case. 
 against the specification added case R8, on the production trim. A review of the first build added R9 and R12 to R18,
 and two changes of the architecture were each read by a reviewer who had no part in them and got only the
 specification and the change: the 9 x 9 um unit, read before the switches around it were sized (R10, R11), and the
-shared sampling predriver with the comparator's output clear, read after its first build (R19). Every fix
-below is in the design, and no limit of the specification was eased. One fix falls short of what was aimed
-for and stands on the pending list: convert in R18 and R19 takes about 33 CPU-minutes a corner against 20.
+shared sampling predriver with the comparator's output clear, read after its first build (R19). The clock
+gating of the controller was read the same way after its first build (R20). Every fix below is in the design,
+and no limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -184,3 +184,22 @@ for and stands on the pending list: convert in R18 and R19 takes about 33 CPU-mi
        fast corner, where a flip-flop still captures with 300 ps of clock delay. STA does not time that
        last path.
 
+   * - R20
+     - minor
+     - Review of the controller's clock gating, which also replaced the cycle counter by a decode of TRK_TOP,
+       TRK, IDLE and the lowest set bit of DP. An upset of DP[9] in the first trial cycle leaves DP = 0 with
+       TRK = 0. No trial bit is then set, every one of the seven gate enables is low, and the controller
+       holds CMP_EN high with no EOC until RST_N. A model of the next state found 2050 of the 8192 states of
+       IDLE, TRK_TOP, TRK and DP that never return to track, among them IDLE = 1 with TRK = 0 and DP[0] = 0.
+       The counter of the design before the change left any state within 16 edges. No sequence from reset
+       reaches these states.
+     - A trial cycle with no bit left in DP ends the conversion like the last trial, and the control clock
+       runs on every ending cycle. With that, the reviewer's state model has no state that fails to return,
+       and the worst return takes 15 edges. No clock edge is added in normal operation.
+     - The upset row of the project's own (tests/logic/tb_upset.sv): 192 upsets of IDLE, TRK, TRK_TOP and DP
+       in each of the 12 cycles, none without an EOC within 40 edges, against 82 before the fix. The review
+       found no other fault. It compared every output with the design before the change every 0.25 ns over
+       20 ms of random RST_N, SEL and CMP changes, some within 20 ps of a clock edge, on the RTL, its own
+       Yosys netlist and the routed netlist, checked that each gate enable comes from flip-flops only and
+       moves between edges only as reset asserts, and found every enable pin timed for setup and hold at
+       both corners, with the flow script failing on any negative slack.

@@ -12,8 +12,9 @@ export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Keep the hand-placed clock gates
-# The platform lists sg13g2_lgcp_1 as a cell not to use, so the list is set
-# here without it, and the platform's own additions are ignored.
+# The platform lists sg13g2_lgcp_1 as a cell not to use, and the kit's Liberty
+# marks it dont_use at every corner without a reason in its release notes. The
+# list is set here without it, and the platform's own additions are ignored.
 override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
 # Repair both corners

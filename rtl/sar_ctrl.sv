@@ -59,7 +59,11 @@ module sar_ctrl (
   end
 
   assign last_trial = trial_bit[0];
-  assign ending = last_trial || idle;
+
+  // End the conversion also from a trial cycle with no bit left in DP
+  // Such a state is unreachable from reset, but an upset of DP or IDLE could
+  // otherwise stop every gated clock until RST_N.
+  assign ending = last_trial || idle || (!trk && dp == '0);
 
   // Keep the trial bit unless the trial was above the input
   assign decided = cmp ? (dp & ~trial_bit) : dp;
@@ -70,7 +74,7 @@ module sar_ctrl (
   // can glitch. A group that is not clocked would have loaded its own value.
   // An enable moves between edges only when reset asserts, and then every
   // register it gates is already held in reset.
-  assign control_load = trk || last_trial;
+  assign control_load = trk || ending;
   assign result_load = last_trial;
 
   // Load each SAR bit when it is set, decided and cleared

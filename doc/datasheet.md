@@ -1,0 +1,115 @@
+# sar10 datasheet
+
+sar10 is a 10-bit, 83.3 kS/s, fully differential SAR ADC hard macro in IHP SG13G2. It converts either the differential sense channel of a MEMS accelerometer (INP, INN) or a temperature input (TP, TN), chosen by SEL, with a 1 MHz clock and 12 cycles a conversion. The DAC is a split binary-weighted cap_cmim array on each side, with the two 5-bit sub-arrays joined by one unit in parallel with a 5-bit bank of fractional capacitors. You set the bank with the static TRIM pins once for each part, and the bank then takes out the boundary error that processing leaves at the 31 sub-array boundaries, so that DNL stays below 0.75 LSB.
+
+## Block diagram
+
+```
+ INP,INN ─┐                          VBP,VBN          BP[11:0], BN[11:0]
+ TP,TN ───┴── inmux ─────────────── drvs x12 ─┐
+              (on in track)         drv  x12 ─┴── cdac: MSB array ─ bridge + bank ─ LSB array
+                                                      │ XP,XN            │ LP,LN
+ TRIM[4:0] ── trimbuf ── bank gates                   ├── topsw ── VCM ── vcmgen ── VREF
+                                                      └── comp ── CMP ──┐
+ CLK, RST_N, SEL ── sar_ctrl ◄───────────────────────────────────────────┘
+                    ├─ TRK, TRK_TOP, CMP_EN, MSEL, DP[9:0], DN[9:0] ── buffers ── drivers, mux, switches
+                    └─ DOUT[9:0], DCH, EOC
+```
+
+The input multiplexer (inmux) connects the selected channel to the bottom plates of the MSB sub-arrays during track. The top plates XP and XN and the LSB sub-array nodes LP and LN sit at VCM through the top-plate switches (topsw) until the sampling instant. The bottom-plate drivers are inverters between VREF and VSS, the comparator is a PMOS-input StrongARM latch, and the controller (sar_ctrl) is synchronous logic from the kit's standard cells. VCM is derived from VREF, so VREF is the only source of charge for the DAC.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V, ground |
+| VREF | reference | 0.9 V, the only source of the drivers and of VCM |
+| INP, INN | analog in | sense channel, 0 to 0.9 V each, common mode VREF / 2 |
+| TP, TN | analog in | temperature channel, 0 to 0.9 V each, common mode VREF / 2 |
+| CLK | in | 1 MHz clock |
+| RST_N | in | asynchronous active-low reset, returns the converter to track |
+| SEL | in | 0 for the sense channel, 1 for temperature |
+| TRIM[4:0] | in | static trim word, 16 is mid-code |
+| DOUT[9:0] | out | offset binary result |
+| DCH | out | channel of DOUT, the SEL value of that conversion |
+| EOC | out | high for one clock cycle when DOUT and DCH change |
+
+The result is code = floor(Vd / LSB) + 512, clamped to 0 and 1023, with Vd = V(INP) − V(INN) (or V(TP) − V(TN)) and LSB = 2 VREF / 1024 = 1.758 mV. Gain and offset are not trimmed.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| VREF | | 0.9 | | V |
+| junction temperature | -40 | 27 | 85 | C |
+| CLK frequency | | 1 | | MHz |
+| sample rate | | 83.3 | | kS/s |
+| source impedance of each analog input | | 1 kOhm with 1 pF | | |
+| source impedance of VREF | | 50 Ohm | | |
+
+Every figure below was simulated with the analog inputs driven through 1 kOhm with 1 pF at the pin, VREF through 50 Ohm, VDD through 1 Ohm and logic inputs with 5 ns edges. Drive the inputs from a source that settles the 1 pF and the sampling capacitance of about 3.8 pF a side within the track cycle, and decouple VREF so that it supplies the DAC's switching charge with a droop under about 0.1 LSB.
+
+The drawn capacitor core is 55 686 um² (`signoff run signoff/cdac.toml`). The other blocks are not drawn yet, so the area of the whole macro is not known.
+
+## Conversion timing
+
+Every register of the controller changes on the rising edge of CLK. The comparator evaluates while CLK is low, so the DAC settles during the high half of each cycle and the comparator decides during the low half.
+
+| Cycle | TRK_TOP | TRK | What happens |
+|---|---|---|---|
+| 0 | 1 | 1 | Track. SEL is sampled on the rising edge that starts this cycle. The selected input charges the bottom plates of the MSB sub-arrays, and the top plates sit at VCM. EOC is high, and DOUT and DCH hold the previous result. |
+| 1 | 0 | 1 | The top-plate switches open on the rising edge that starts this cycle. This is the sampling instant. |
+| 2 | 0 | 0 | The input switches open, the drivers take the MSB trial code, and the comparator decides bit 9. |
+| 3 to 11 | 0 | 0 | Each rising edge applies the last decision and the next trial, and the comparator decides bits 8 to 0. |
+
+The rising edge that ends cycle 11 loads DOUT and DCH, asserts EOC for one cycle and starts cycle 0 of the next conversion. Read DOUT and DCH on the rising edge after EOC goes high, or at any time until the next EOC. SEL is sampled on the same edge that raises EOC, so a change of SEL that settles before that edge applies to the conversion that starts there, and DCH tells you which channel each result belongs to.
+
+RST_N can be asserted at any time. It forces the converter into track at once and clears DOUT, DCH and EOC. Its release is synchronised by two flip-flops, so the first track cycle starts on the third rising edge after RST_N goes high and the first EOC follows 12 cycles later. The first result after reset is valid.
+
+VCM comes from a divider of VREF with a time constant of about 30 us in track at typ, so it needs time to settle after power-up. Hold RST_N low, or discard the results, for about 200 us after VREF is applied, which brings VCM within 1 mV of VREF / 2 (estimated from the time constant, not simulated from a power-up). The convert testbench lets VCM settle for 150 us before its first conversion and prints VCM at that instant (see the note on VCM's start-up in the convert testbench).
+
+TRIM is a static input. Change it only while the part is held in reset or while you discard the next two results, because a change during a conversion moves the LSB sub-array's weight in the middle of the bit cycles.
+
+## Electrical characteristics
+
+The figures come from the sign-off run of the clean-clone CI run of this revision (`signoff run signoff/sar10.toml` and `signoff run signoff/cdac.toml`, fixed seeds) unless a row names another run. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
+
+FIGURES_TABLE
+
+## Production trim
+
+The trim word is chosen once for each part at 1.2 V and 27 C and then held over supply and temperature. The procedure reads only output codes, so you can run it on a tester with a fine DC source or a slow ramp at INP and INN.
+
+1. Apply TRIM = 16 and reset the part.
+2. Find the transition levels of the codes 32k − 2 to 32k + 3 around each of the 31 sub-array boundaries (k = 1 to 31), for example by stepping Vd in 0.05 LSB steps and averaging several conversions at each step.
+3. For each boundary, divide the width of code 32k − 1 by the mean width of codes 32k − 2, 32k and 32k + 1 and subtract one. The mean of these 31 values is the boundary error in LSB. Gain and reference errors cancel in the ratio.
+4. Step the trim word by secant from 16, with a starting slope of −0.25 LSB a word, and repeat steps 2 and 3 at each new word, for at most eight reads in all. A read of −1 or below means a missing code, where the error no longer follows the word, so use such a read only to set the direction.
+5. Keep the word whose boundary error lies closest to zero, and program it into TRIM for the life of the part.
+
+Averaging over all 31 boundaries keeps a single wide MSB step (such as 511 to 512), which no trim can take out, from pulling the word away from the best mean. The procedure is model/trim.py, and the model testbench trims each of its 200 mismatch draws with it. It was not run on output codes of the transistor-level converter, which would take hundreds of conversions a word.
+
+## What is not signed off
+
+The list below is signoff/pending, which CI prints on every run.
+
+PENDING_LIST
+
+## Rerunning the figures
+
+Every figure above can be rerun from the project root. `make setup` installs the Python packages first.
+
+| Target | What it runs |
+|---|---|
+| `make test` | pytest, then `signoff run` on every configuration in signoff/, as CI does |
+| `make convert` | the whole converter on the eight DC inputs at typ |
+| `make hold` | the leakage of X at fast_hot |
+| `make layout`, `make layout-png` | the capacitor core and its picture |
+| `make flow` | the controller through the stock OpenROAD flow |
+| `make datasheet` | the plots below, from the last sign-off run in build/signoff/sar10 |
+
+One testbench at one corner runs as `signoff sim signoff/sar10.toml BENCH --corner CORNER`.
+
+## Plots
+
+PLOTS
