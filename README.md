@@ -42,8 +42,6 @@ The figures in this section come from the whole sign-off run of the clean-clone 
 
 The boundary rows draw 10 mismatch samples at each corner, and every draw chose the mid-code word 16, so the trimmed and untrimmed figures are equal. The worst single boundary step, which no trim reaches, is 0.08, 0.12 and 0.21 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.37 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.27 uW from VDD, 1.08 uW from VREF and 3.27 uW for the controller, which is over the plan's 2.0 uW line (see the note on controller power). The trim range and trim step rows come from the nominal runs `signoff sim signoff/sar10.toml dacstatic --corner CORNER --samples 0` after bits 0 and 1 of the bank were resized, and the trim step is within the 0.27 LSB margin aimed for at every corner (see the note on the trim step margin). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on C_x = 3.77 pF with a gain of 0.94 from the sampled plates to X, both read from the array in the same testbench.
 
-L stays between -0.02 and 0.82 V at typ and between 0.03 and 0.85 V at slow_cold in the convert runs, as the plan expects, but between 0.18 and 1.07 V at fast_hot, about 0.2 V higher. The codes are exact there and the model agrees, and the cause of the shift has not been found yet. It is listed in signoff/pending.
-
 The datasheet (doc/datasheet.md) holds the plots of these figures. `make datasheet` draws them again from the last sign-off run (RUN=build/signoff/sar10 by default).
 
 The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. Both configurations end with `SIGNOFF PASS` in that run. signoff/pending still lists what the specification asks for and is not built or not understood yet: the second circuit fault (one that moves a figure of the model) and the L range at fast_hot.
@@ -52,7 +50,7 @@ The sign-off command `signoff` judges these rows against the specification's lim
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the OSDI models of the PDK and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11, and the sign-off command `signoff`, which the project needs and does not contain.
 
-Set up the Python packages, then build the controller and run the conversion testbench at typ (eight DC inputs on the whole converter, about 5 minutes on four cores). `make convert` builds the Python packages itself when they are missing, so the `make setup` line is optional:
+Set up the Python packages, then build the controller and run the conversion testbench at typ (eight DC inputs on the whole converter, about 6 minutes on four cores). `make convert` builds the Python packages itself when they are missing, so the `make setup` line is optional:
 
 ```
 make setup
@@ -142,13 +140,13 @@ The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole c
 | power | command | four conversions on transistors, plus OpenSTA on the routed controller |
 | model | command | array by AC runs and leakage of X and L by DC runs at the corner, then 200 trimmed mismatch draws |
 | hold | deck | leakage of X through its off switches, X 0.42 V below VCM for 3 us, on the capacitance and gain of X read from the array (row hold_leakage) |
-| logic, reset | command | self-checking SystemVerilog testbench, and the reset test in Icarus |
+| logic, reset, upset | command | self-checking SystemVerilog testbench, the reset test, and upsets of the state registers in every cycle, in Icarus |
 | flow | command | stock OpenROAD flow of the controller, with slack at the slow and fast corners |
 | array | command | the extracted capacitor core alone, each plate through 7.7 kOhm, AC responses of bits 0 to 9 at trim words 0, 16 and 31 (signoff/cdac.toml) |
 
 The controller runs in ngspice as d_cosim under Icarus, and its outputs reach the analog blocks through the PDK's standard cells at transistor level. Every input of a testbench is fed through a real source: analog inputs through 1 kOhm with 1 pF at the pin, VREF through 50 Ohm, VDD through 1 Ohm, and logic inputs with 5 ns edges.
 
-Three faults are planted in copies of the project and must be caught: the controller's result register taking the last trial word instead of the last decision (caught by the logic testbench), the comparator's input pair drawn at a tenth of its width (caught by the noise row at fast_hot), and one unit of the capacitor core's centroid pattern typed as bit 8 instead of bit 9 (caught by LVS of the core).
+Four faults are planted in copies of the project and must be caught: the controller's result register taking the last trial word instead of the last decision (caught by the logic testbench), the comparator's input pair drawn at a tenth of its width (caught by the noise row at fast_hot), the wiring load of LP typed as 10 pF instead of 10 fF, which the model takes from its block simulations of the array (caught by the model's DNL at every corner), and one unit of the capacitor core's centroid pattern typed as bit 8 instead of bit 9 (caught by LVS of the core).
 
 ## Run time
 

@@ -64,3 +64,7 @@ A review of these settings showed that the 50 ns largest step also held while th
 | 200 ps guard | 479 to 491 s | 33 CPU-minutes |
 
 The 200 ps guard is kept. The testbench is therefore over the 20 CPU-minutes a corner that was aimed for, and the row stays on the pending list. A guard only on the ten deciding edges of each conversion, instead of every falling edge, would save about a quarter of the guard's cost.
+
+## With VCM settled before the first conversion
+
+The testbench now holds the clock for 150 us before its first conversion, so that VCM settles (see the note on VCM's start-up in the convert testbench). In the clean-clone CI run of this revision, with the 200 ps guard, the four runs of two conversions took 254 to 268 s of CPU each and the trim search 26 to 30 s at every corner, about 18 CPU-minutes a corner in all, which meets the 20 CPU-minutes aimed for. The quiet 150 us adds little, because the circuit does not switch there. Those runs are about half the 479 to 491 s of the guard row above, and the reason for that difference was not investigated.
