@@ -163,7 +163,8 @@ and no limit of the specification was eased.
        the testbench restores trtol with xtrtol=7 and starts closer to its first conversion. X at the 20
        decision instants of two conversions moved by under 0.0004 LSB.
      - convert prints the CPU time of each run: 19.5 CPU-minutes at typ on the extracted array before the
-       guard of R19, about 33 with it.
+       guard of R19, about 33 with it, and 19.5 to 19.9 a corner with it in the clean-clone CI run of commit
+       8371160, which also lets VCM settle first.
    * - R19
      - major
      - Review of the shared predriver: the convert testbench's largest step of 50 ns also held while the

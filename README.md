@@ -18,33 +18,34 @@ What sets the design apart is the trimmed bridge. Each side joins its two 5-bit 
 
 ## Results
 
-The figures in this section come from the whole sign-off run of the clean-clone CI run of this revision (`bash .ci/run`, which runs `signoff run` on signoff/cdac.toml and signoff/sar10.toml) with fixed seeds, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout by Magic and estimated wire loads outside it, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The comparator, switches, drivers and controller buffers are not drawn, so they are schematics in every row.
+The figures in this section come from the whole sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/cdac.toml and signoff/sar10.toml with fixed seeds) of commit 8371160, whose later commits change only documents and plots, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout by Magic and estimated wire loads outside it, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The comparator, switches, drivers and controller buffers are not drawn, so they are schematics in every row. The datasheet (doc/datasheet.md) gives the same figures for an integrator, with the reported figures, the timing, the production trim and the plots.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | 8 DC inputs, worst code error (dc_typical) | at most 1 LSB | 0 | | | extracted |
 | the same at every corner (dc_corners) | at most 2 LSB | 0 | 0 | 0 | extracted |
 | track settling, worst of three steps | at most 0.5 LSB | | 0.014 | | extracted |
-| boundary error after trim, worst of 10 draws | at most 0.25 LSB | | | 0.121 (worst of 30) | extracted |
-| boundary error at mid-code, worst of 10 draws | at most 3 LSB | | | 0.121 (worst of 30) | extracted |
+| boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.064 | 0.064 | 0.139 | extracted |
+| boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.064 | 0.099 | 0.139 | extracted |
 | trim range | at least 3 LSB | 3.69 | 3.71 | 3.62 | extracted |
 | trim step | at most 0.3 LSB | 0.260 | 0.262 | 0.264 | extracted |
-| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.453 | 0.463 | 0.462 | model |
-| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.286 | 0.273 | 0.321 | model |
+| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.450 | 0.465 | 0.459 | model |
+| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.284 | 0.271 | 0.320 | model |
 | input-referred noise (kT/C and comparator .noise) | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | extracted, estimate from .noise |
-| power at 1.2 V, 27 C | at most 6 uW | 4.61 | | | extracted and routed controller |
+| power at 1.2 V, 27 C | at most 6 uW | 2.67 | | | extracted and routed controller |
 | model codes against transistor codes | within 1 LSB | 0 | 0 | 0 | model and extracted |
 | leakage of X over 3 us, referred to the input (project row) | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | extracted |
-| SNDR, worst draw (stretch) | at least 56 dB | 59.6 | 60.2 | 58.8 | model |
+| SNDR, worst draw (stretch) | at least 56 dB | 59.55 | 60.19 | 58.81 | model |
 | comparator offset, sigma of 30 draws (reported) | none | 2.52 mV | | | schematic |
 | controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
-| controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.272 ns, 0.115 ns | | | routed |
+| upsets of the controller's state left without an EOC (project row) | 0 | 0 of 192 | | | RTL |
+| controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.286 ns, 0.118 ns | | | routed |
 
-The boundary rows draw 10 mismatch samples at each corner, and every draw chose the mid-code word 16, so the trimmed and untrimmed figures are equal. The worst single boundary step, which no trim reaches, is 0.08, 0.12 and 0.21 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.37 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.27 uW from VDD, 1.08 uW from VREF and 3.27 uW for the controller, which is over the plan's 2.0 uW line (see the note on controller power). The trim range and trim step rows come from the nominal runs `signoff sim signoff/sar10.toml dacstatic --corner CORNER --samples 0` after bits 0 and 1 of the bank were resized, and the trim step is within the 0.27 LSB margin aimed for at every corner (see the note on the trim step margin). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on C_x = 3.77 pF with a gain of 0.94 from the sampled plates to X, both read from the array in the same testbench.
+The boundary rows draw 10 mismatch samples at each corner. Every draw chose the mid-code word 16 except one at slow_cold, which chose 15. The worst single boundary step, which no trim reaches, is 0.084, 0.119 and 0.205 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.359 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.26 uW from VDD, 1.07 uW from VREF and 1.33 uW for the clock-gated controller (see the note on controller power). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on the capacitance and gain of X read from the array in the same testbench. In the convert runs, VCM stood at 0.449 to 0.450 V at the first track cycle, and LP and LN stayed between 0.043 and 0.874 V at every corner, as the plan expects (see the note on VCM's start-up in the convert testbench).
 
-The datasheet (doc/datasheet.md) holds the plots of these figures. `make datasheet` draws them again from the last sign-off run (RUN=build/signoff/sar10 by default).
+The datasheet's plots are drawn by `make datasheet` from the last sign-off run (RUN=build/signoff/sar10 by default).
 
-The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. Both configurations end with `SIGNOFF PASS` in that run. signoff/pending still lists what the specification asks for and is not built or not understood yet: the second circuit fault (one that moves a figure of the model) and the L range at fast_hot.
+The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. Both configurations end with `SIGNOFF PASS` in that run, every planted fault is caught, and signoff/pending holds no row.
 
 ## Getting started
 
@@ -150,7 +151,7 @@ Four faults are planted in copies of the project and must be caught: the control
 
 ## Run time
 
-A whole run of `bash .ci/run` on a clean clone, with an empty HOME and 8 cores, took 32 minutes of wall time (1923 s) and 227 CPU-minutes, against the plan's 30 minutes. The longest testbench is convert, whose four runs of two conversions took 18.1 to 19.5 CPU-minutes a corner in that run, including the trim search (about 4.5 CPU-minutes a run). The static DAC testbench is the largest in total, 121 CPU-minutes for its 33 runs of about 3.7 CPU-minutes each. The note on the converter's run time gives what was tried.
+The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. The note on the converter's run time gives what was tried.
 
 ## Documents
 

@@ -73,9 +73,50 @@ TRIM is a static input. Change it only while the part is held in reset or while 
 
 ## Electrical characteristics
 
-The figures come from the sign-off run of the clean-clone CI run of this revision (`signoff run signoff/sar10.toml` and `signoff run signoff/cdac.toml`, fixed seeds) unless a row names another run. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
+The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/sar10.toml` and `signoff run signoff/cdac.toml` with fixed seeds) of commit 8371160, unless a row names another run. Later commits change only documents and plots. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
 
-FIGURES_TABLE
+| Parameter | Limit | typ | slow_cold | fast_hot | Testbench | Source |
+|---|---|---|---|---|---|---|
+| worst code error of the 8 DC inputs | at most 1 LSB at typ, 2 LSB at every corner | 0 | 0 | 0 | convert | extracted |
+| input settling in one track cycle, worst of three steps | at most 0.5 LSB | | 0.014 LSB | | track | extracted |
+| boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.064 | 0.064 | 0.139 | dacstatic | extracted |
+| boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.064 | 0.099 | 0.139 | dacstatic | extracted |
+| trim range, nominal | at least 3 LSB | 3.69 | 3.71 | 3.62 | dacstatic | extracted |
+| trim step, nominal | at most 0.3 LSB | 0.260 | 0.262 | 0.264 | dacstatic | extracted |
+| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.450 | 0.465 | 0.459 | model | model |
+| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.284 | 0.271 | 0.320 | model | model |
+| input-referred noise, kT/C and comparator | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | noise | extracted array, comparator estimate from .noise |
+| power at 1.2 V, 27 C | at most 6 uW | 2.67 uW | | | power | extracted, controller routed |
+| model codes against transistor codes, 8 DC inputs | within 1 LSB | 0 | 0 | 0 | convert | model and extracted |
+| SNDR, worst of 200 draws (stretch) | at least 56 dB | 59.55 | 60.19 | 58.81 | model | model |
+| controller testbench, failures in 3000 conversions | 0 | 0 | | | logic | RTL |
+| unknown outputs after reset | 0 | 0 | | | reset | RTL |
+| controller route violations | 0 | 0 | | | flow | routed |
+| controller worst slack, slow and fast Liberty corners with 5 % derate | at least 0 ns | 0.286 ns, 0.118 ns | | | flow | routed |
+
+Two rows are the project's own and gate CI like the others:
+
+| Parameter | Limit | typ | slow_cold | fast_hot | Testbench | Source |
+|---|---|---|---|---|---|---|
+| charge lost by X through its off switches in 3 us, 0.42 V below VCM, referred to the input | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | hold | extracted |
+| upsets of the controller's state after which no EOC follows within 40 edges, of 192 | 0 | 0 | | | upset | RTL |
+
+The following figures are reported and gate nothing:
+
+| Figure | typ | slow_cold | fast_hot | Testbench | Source |
+|---|---|---|---|---|---|
+| comparator offset, sigma of 30 mismatch draws | 2.52 mV | | | offset | schematic |
+| worst single boundary step, nominal, which no trim reaches | 0.084 LSB | 0.119 LSB | 0.205 LSB | dacstatic | extracted |
+| worst single boundary step in the 10 mismatch draws of each corner | | 0.359 LSB (worst of all three corners) | | dacstatic | extracted |
+| leakage current of X, 0.42 V below VCM | | | 0.43 nA | hold | extracted |
+| trim word of the static search, nominal | 16 | 16 | 16 | dacstatic, convert | extracted |
+| trim word of the production procedure on the model, nominal | 15 | 15 | 15 | convert | model |
+| trim words chosen in the boundary draws | 16 in all 10 | 16 in 9, 15 in one | 16 in all 10 | dacstatic | extracted |
+| VCM at the first track cycle | 0.4493 V | 0.4491 V | 0.4501 V | convert | extracted |
+| range of LP and LN through the 8 conversions | 0.044 to 0.866 V | 0.043 to 0.861 V | 0.045 to 0.874 V | convert | extracted |
+| power split: VDD, VREF, controller | 0.26, 1.07, 1.33 uW | | | power | extracted, controller routed |
+
+The power of the controller comes from OpenSTA on the routed netlist with the switching activity of 200 conversions of its testbench, at the typical Liberty corner. DNL and INL are taken over the whole code range of each draw after the production trim, with the comparator noise left out. SNDR includes the noise and the mismatch of the draw.
 
 ## Production trim
 
@@ -91,9 +132,13 @@ Averaging over all 31 boundaries keeps a single wide MSB step (such as 511 to 51
 
 ## What is not signed off
 
-The list below is signoff/pending, which CI prints on every run.
+Every row of the specification is built and met at every corner in the run above, and signoff/pending holds no row. The following are not signed off or not known:
 
-PENDING_LIST
+- The comparator, switches, drivers, controller buffers and the other blocks outside the capacitor core are not drawn, so every figure rests on their schematics with estimated wire loads, and the area of the whole macro is not known.
+- Noise is an estimate from .noise of the comparator at its integration bias plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
+- DNL, INL and SNDR come from the model, whose parameters come from block simulations of the extracted array at the same corner. The transistor-level converter was run on 8 DC inputs at each corner, not on a ramp or a sine.
+- The production trim procedure was run on the model only, not on output codes of the transistor-level converter.
+- VCM's settling after power-up is estimated from its time constant and was not simulated from a power-up.
 
 ## Rerunning the figures
 
@@ -112,4 +157,24 @@ One testbench at one corner runs as `signoff sim signoff/sar10.toml BENCH --corn
 
 ## Plots
 
-PLOTS
+Every plot is generated by scripts/plots.py (`make datasheet`) from the sign-off run named in its footer, except the layout, which scripts/layout_png.py draws from the core that `make layout` writes.
+
+![DNL and INL of the worst trimmed draws at typ](plots/dnl_inl.png)
+
+DNL and INL of the draws with the worst DNL and the worst INL of the model's 200 trimmed mismatch draws at typ (model). The script rebuilds the draws from the parameters that the model testbench saved and stops unless its worst figures equal the printed ones.
+
+![Output spectrum of a full-scale sine at typ](plots/spectrum.png)
+
+Spectrum of the draw with the worst SNDR at typ, a coherent sine of 4096 samples at -0.5 dBFS (67 cycles) with the comparator noise and the mismatch of that draw (model).
+
+![Boundary error against trim word](plots/trim.png)
+
+Mean boundary error of the 31 sub-array boundaries against the trim word at the three corners, with the word that the static search chose boxed (extracted array, nominal runs of the static DAC testbench).
+
+![One conversion at slow_cold](plots/conversion_slow_cold.png)
+
+XP, XN, LP and LN through the first conversion of the convert testbench at slow_cold, input at code 1003 (extracted array with the transistor blocks).
+
+![Capacitor core](plots/cdac_layout.png)
+
+The drawn capacitor core, 55 686 um², which passes DRC and LVS in `signoff run signoff/cdac.toml`.

@@ -67,4 +67,4 @@ The 200 ps guard is kept. The testbench is therefore over the 20 CPU-minutes a c
 
 ## With VCM settled before the first conversion
 
-The testbench now holds the clock for 150 us before its first conversion, so that VCM settles (see the note on VCM's start-up in the convert testbench). In the clean-clone CI run of this revision, with the 200 ps guard, the four runs of two conversions took 254 to 268 s of CPU each and the trim search 26 to 30 s at every corner, about 18 CPU-minutes a corner in all, which meets the 20 CPU-minutes aimed for. The quiet 150 us adds little, because the circuit does not switch there. Those runs are about half the 479 to 491 s of the guard row above, and the reason for that difference was not investigated.
+The testbench now holds the clock for 150 us before its first conversion, so that VCM settles (see the note on VCM's start-up in the convert testbench). The quiet 150 us adds little, because the circuit does not switch there. In the clean-clone CI run of commit 8371160, with the 200 ps guard, the four runs of two conversions took 278 to 300 s of CPU each and the trim search 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner in all, which meets the 20 CPU-minutes aimed for with little to spare. A clean-clone CI run of commit effeb48, before the controller's clock gating, gave 254 to 268 s a run. Both are about half the 479 to 491 s of the guard row above, and the reason for that difference was not investigated.
