@@ -19,7 +19,7 @@ Run the convert testbench with `CONVERT_PARALLEL_RUNS=2` to keep it to two ngspi
 
 ## Results
 
-Every figure below comes from ngspice on the transistor schematics with the capacitor core extracted from its layout, one `signoff sim doc/crossings/crossings.toml BENCH --corner NAME --out build/crossings/NAME_BENCH` run per testbench and corner, at the revision that records this table. The static DAC figures are for the nominal array, without mismatch. slow_cold_x is the sign-off corner slow_cold under another name, so its convert run is the one of the CI run and was not repeated here.
+Every figure below comes from ngspice on the transistor schematics with the capacitor core extracted from its layout, one `signoff sim doc/crossings/crossings.toml BENCH --corner NAME --out build/crossings/NAME_BENCH` run per testbench and corner, at the revision that first recorded this table. They were not run again after bits 0 and 1 of the trim bank were resized, the controller was clock-gated and the convert testbench began to let VCM settle before its first conversion. The static DAC figures are for the nominal array, without mismatch. slow_cold_x is the sign-off corner slow_cold under another name, so its convert run is the one of the CI run and was not repeated here.
 
 | Block | Testbench | Figure | Limit | slow_cold_x | fast_hot_low | ss_bcs_cold | ff_wcs_hot |
 |---|---|---|---|---|---|---|---|
