@@ -57,7 +57,8 @@ def main():
     print(f"leakage of X at {volts[0]:.2f} V and {volts[-1]:.2f} V: {leak_x[0] * 1e9:.3f} and {leak_x[-1] * 1e9:.3f} nA", flush=True)
     write_parameters(parameters, folder / "model_parameters.json")
     worst, words, _ = draws.run(parameters, DRAWS, SEED, progress=20)
-    print(f"trim words from {min(words)} to {max(words)}")
+    print(f"model, {DRAWS} trimmed mismatch draws, seed {SEED}: trim words from {min(words)} to {max(words)}, "
+          "figures below from the model")
     print(f"dnl_lsb = {worst['dnl']:.4f}")
     print(f"inl_lsb = {worst['inl']:.4f}")
     print(f"sndr_db = {worst['sndr']:.2f}")

@@ -73,7 +73,7 @@ TRIM is a static input. Change it only while the part is held in reset or while 
 
 ## Electrical characteristics
 
-The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/sar10.toml` and `signoff run signoff/cdac.toml` with fixed seeds) of commit 8371160, unless a row names another run. Later commits change only documents and plots. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
+The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/sar10.toml` and `signoff run signoff/cdac.toml` with fixed seeds) of commit 8371160, unless a row names another run. Later commits change only documents, plots and a printed line of the model testbench. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|---|
