@@ -151,7 +151,7 @@ Four faults are planted in copies of the project and must be caught: the control
 
 ## Run time
 
-The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 19.6 to 19.9 CPU-minutes a corner. The note on the converter's run time gives what was tried.
+The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 18.7 to 19.3 CPU-minutes a corner. The note on the converter's run time gives what was tried.
 
 ## Documents
 
