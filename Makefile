@@ -5,6 +5,8 @@ VENV := $(CURDIR)/build/venv
 export PATH := $(VENV)/bin:$(PATH)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out signoff/%.limits.toml signoff/wip_%.toml,$(CONFIGS))
 
@@ -65,17 +67,22 @@ signoff: setup all
 	done; exit $$status
 
 # single runs at one corner
-convert: setup vvp
+convert: setup vvp layout
 	signoff sim signoff/sar10.toml convert --corner typ
 
-hold: setup
+hold: setup layout
 	signoff sim signoff/sar10.toml hold --corner fast_hot
 
 # datasheet plots from the last sign-off run
 RUN ?= build/signoff/sar10
 
-datasheet: setup layout-png
+datasheet: setup layout-png $(RUN)/report.json
 	$(PYTHON) scripts/plots.py --run $(RUN)
+
+# Make a sign-off run of its own when there is none to draw from.
+build/signoff/sar10/report.json:
+	$(MAKE) setup all
+	signoff run signoff/sar10.toml
 
 clean:
 	rm -rf build spec
