@@ -60,10 +60,12 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: setup all
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	  test $${PIPESTATUS[0]} -eq 0 || status=1; \
+	  TIMEFORMAT="== signoff run $$config took %0R s of wall time and %0U s of user and %0S s of system CPU"; \
+	  time { signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	    test $${PIPESTATUS[0]} -eq 0 || status=1; }; \
 	done; exit $$status
 
 # single runs at one corner

@@ -60,5 +60,8 @@ echo "c_x_pf = $&c_x_pf"
 echo "gain_x = $&gain_x"
 echo "hold_leak_na = $&hold_leak_na"
 echo "hold_error_lsb = $&hold_error_lsb"
+
+* CPU time of the analyses, for the run-time table
+rusage time
 .endc
 .end

@@ -122,5 +122,8 @@ echo "white_density_nv = $&white_nv"
 echo "comp_noise_mv = $&comp_noise_mv"
 echo "ktc_noise_mv = $&ktc_noise_mv"
 echo "input_noise_mv = $&input_noise_mv"
+
+* CPU time of the analyses, for the run-time table
+rusage time
 .endc
 .end

@@ -45,5 +45,8 @@ echo "offset_mv = $&offset_mv"
 meas tran supply_current avg i(Vdd) from=2u to=60u
 let comp_power_uw = -supply_current * v(vdd)[0] * 1e6
 echo "comp_power_uw = $&comp_power_uw"
+
+* CPU time of the analyses, for the run-time table
+rusage time
 .endc
 .end
