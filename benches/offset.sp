@@ -28,6 +28,9 @@ Cout out 0 5f
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(vdd) i(Vdd)
+* Stop the ramp once the first decision has set OUT, since the rest of it holds no figure.
+* 0.9 V lies above half of the highest supply and below the lowest one.
+stop when v(out) > 0.9
 tran 0.5n 62u 0 2n
 
 * find the first decision that sets OUT
@@ -41,8 +44,8 @@ meas tran vn_flip find v(inn) at=t_input
 let offset_mv = (vp_flip - vn_flip) * 1e3
 echo "offset_mv = $&offset_mv"
 
-* average supply power, every cycle a decision
-meas tran supply_current avg i(Vdd) from=2u to=60u
+* average supply power up to that decision, every cycle a decision
+meas tran supply_current avg i(Vdd) from=2u to=t_flip
 let comp_power_uw = -supply_current * v(vdd)[0] * 1e6
 echo "comp_power_uw = $&comp_power_uw"
 
