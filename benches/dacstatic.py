@@ -29,6 +29,10 @@ CODE_ON = 2 * CYCLE
 READ_BEFORE_END = 10e-9
 EDGE = 5e-9
 
+# A draw's second session must read the first search slots as its first session did. ngspice prints X
+# to 0.1 uV, and two draws at slow_cold read them about 200 uV apart.
+SAME_DRAW_VOLTS = 1e-6
+
 
 # checks
 
@@ -212,7 +216,7 @@ def pwl(events, high):
     return "pwl(" + " ".join(f"{t:.9g} {{{high}*{s}}}" for t, s in points) + ")"
 
 
-# deck
+# sweeps
 
 def blocks():
     """Three codes for every word, the search words first, then code 512 and the MSB bit codes at mid-code.
@@ -226,44 +230,81 @@ def blocks():
     return result
 
 
+def slots(schedule_blocks):
+    return sum(len(codes) for _, codes in schedule_blocks)
+
+
+def search_blocks():
+    """Blocks of the search sweep: the start of the full schedule, up to the mid-code word."""
+    order = blocks()
+    return order[:[word for word, _ in order].index(MID_WORD) + 1]
+
+
 def search_slots():
-    """Slots of the search sweep: every block up to the mid-code word."""
-    count = 0
-    for word, codes in blocks():
-        count += len(codes)
-        if word == MID_WORD:
-            return count
-    raise ValueError("no mid-code block")
+    return slots(search_blocks())
+
+
+def check_block():
+    """The first block of the search sweep, which a draw's second session reads again."""
+    return search_blocks()[0]
+
+
+def msb_blocks():
+    """The MSB bit codes at mid-code, after code 992 of the word before them in the full schedule.
+
+    At slow_cold the top-plate switches reset X slowly, so a reading keeps a little of the code
+    before it. Code 32 read right after code 512 moved by 0.17 mV in one draw.
+    """
+    before, last = blocks()[-2:]
+    return [(before[0], before[1][-1:]), last]
+
+
+def draw_blocks(held):
+    """What a draw reads at its corner after the check block: the held word, then mid-code.
+
+    Both words start after code 992 of another word, as most words do in the full schedule.
+    """
+    result = [(held, CODES)] if held != MID_WORD else []
+    return result + [(MID_WORD, CODES + (LSB_CODE,))] + msb_blocks()
+
+
+def at_search_conditions(vdd, temp):
+    return abs(vdd - SEARCH_VDD) < 1e-9 and abs(temp - SEARCH_TEMP) < 1e-9
 
 
 def phases(corner_vdd, corner_temp, search_only=False):
-    """Conditions of each sweep: the search at 1.2 V and 27 C, then the corner, merged when they agree."""
-    search = ("search", SEARCH_VDD, SEARCH_TEMP)
-    corner = ("corner", corner_vdd, corner_temp)
+    """Sweeps of the full schedule: the search at 1.2 V and 27 C, then the corner, merged when they agree.
+
+    Each sweep is (name, supply, temperature, slots) and reads the first slots of the schedule.
+    """
+    search = ("search", SEARCH_VDD, SEARCH_TEMP, search_slots())
+    corner = ("corner", corner_vdd, corner_temp, slots(blocks()))
     if search_only:
         return [search]
-    if abs(corner_vdd - SEARCH_VDD) < 1e-9 and abs(corner_temp - SEARCH_TEMP) < 1e-9:
+    if at_search_conditions(corner_vdd, corner_temp):
         return [corner]
     return [search, corner]
 
 
-def measure_name(phase, node, word, code):
-    return f"{phase[0]}{node}_{word}_{code}"
+def sweep_reads(schedule_blocks, sweep):
+    """Read times and stop time of one sweep over a schedule."""
+    _, reads, stop = schedule(schedule_blocks)
+    count = sweep[3]
+    if not 0 < count <= len(reads):
+        raise ValueError(f"sweep {sweep[0]} wants {count} of {len(reads)} slots")
+    return reads[:count], count * SLOT
 
 
-def phase_reads(phase):
-    """Read times and stop time of one sweep: the search stops after its own words."""
-    _, reads, stop = schedule(blocks())
-    if phase[0] == "search":
-        stop = search_slots() * SLOT
-        reads = [read for read in reads if read[2] < stop]
-    return reads, stop
+def measure_name(sweep, node, slot):
+    return f"{sweep[0]}_{node}_{slot}"
 
 
-def deck(header, netlist, plan):
-    """One ngspice session that sweeps every phase in turn, so that all share one mismatch draw."""
-    events, _, _ = schedule(blocks())
-    lines = ["* static DAC", f".include {header}", f".include {netlist}", f".param vsup={plan[0][1]}",
+# deck
+
+def deck(header, netlist, schedule_blocks, sweeps):
+    """One ngspice session that runs every sweep of one schedule in turn, so that all share one mismatch draw."""
+    events, _, _ = schedule(schedule_blocks)
+    lines = ["* static DAC", f".include {header}", f".include {netlist}", f".param vsup={sweeps[0][1]}",
              ".option method=gear reltol=1e-4", ""]
 
     lines += ["* supplies",
@@ -289,17 +330,17 @@ def deck(header, netlist, plan):
               "Xvcm vref vcm 0 vcmgen", ""]
 
     lines += [".control", "set num_threads=1", "save v(xp) v(xn) v(lp) v(ln)"]
-    for phase in plan:
-        name, vdd, temp = phase
-        reads, stop = phase_reads(phase)
+    for sweep in sweeps:
+        name, vdd, temp, _ = sweep
+        reads, stop = sweep_reads(schedule_blocks, sweep)
         lines += [f"* {name} sweep", f"alterparam vsup={vdd}", "reset", f"option temp={temp}",
                   f"tran 10n {stop:.9g} 0 50n"]
-        for word, code, when in reads:
+        for slot, (_, _, when) in enumerate(reads):
             for node in ("xp", "xn"):
-                lines.append(f"meas tran {measure_name(phase, node, word, code)} find v({node}) at={when:.9g}")
+                lines.append(f"meas tran {measure_name(sweep, node, slot)} find v({node}) at={when:.9g}")
         for node in ("lp", "ln"):
             for kind in ("min", "max"):
-                lines.append(f"meas tran {name[0]}{node}_{kind} {kind} v({node}) from={SLOT:.9g} to={stop:.9g}")
+                lines.append(f"meas tran {name}_{node}_{kind} {kind} v({node}) from={SLOT:.9g} to={stop:.9g}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -321,49 +362,128 @@ def simulate(folder, text, names, stem="dacstatic"):
     return parse_values(done.stdout, names)
 
 
-# session
+def session(folder, header, netlist, schedule_blocks, sweeps, stem):
+    """Simulate the sweeps in one session and return, for each, X by slot as (word, code, volts)."""
+    names = []
+    for sweep in sweeps:
+        reads, _ = sweep_reads(schedule_blocks, sweep)
+        names += [measure_name(sweep, node, slot) for slot in range(len(reads)) for node in ("xp", "xn")]
+        names += [f"{sweep[0]}_{node}_{kind}" for node in ("lp", "ln") for kind in ("min", "max")]
+    values = simulate(folder, deck(header, netlist, schedule_blocks, sweeps), names, stem)
+
+    found = {}
+    for sweep in sweeps:
+        name = sweep[0]
+        reads, _ = sweep_reads(schedule_blocks, sweep)
+        found[name] = [(word, code, values[measure_name(sweep, "xp", slot)] - values[measure_name(sweep, "xn", slot)])
+                       for slot, (word, code, _) in enumerate(reads)]
+        low = min(values[f"{name}_lp_min"], values[f"{name}_ln_min"])
+        high = max(values[f"{name}_lp_max"], values[f"{name}_ln_max"])
+        print(f"{name}: L from {low:.3f} to {high:.3f} V", flush=True)
+    return found
+
+
+# figures of a sweep
+
+def table(readings):
+    """X by (word, code); a code read twice in one sweep is an error."""
+    x = {}
+    for word, code, value in readings:
+        if (word, code) in x:
+            raise ValueError(f"word {word} code {code} read twice")
+        x[word, code] = _number(value)
+    return x
+
+
+def boundary_errors(x):
+    """Boundary error of every word read at codes 0, 31 and 992, and the LSB from mid-code and code 512."""
+    lsb = lsb_of(x[MID_WORD, 0], x[MID_WORD, LSB_CODE])
+    words = sorted({word for word, _ in x if all((word, code) in x for code in CODES)})
+    return {word: boundary_error(x[word, 0], x[word, 31], x[word, 992], lsb) for word in words}, lsb
+
+
+def all_words(name, measured):
+    """Boundary error of all 32 words: as read when the sweep read them all, else from the bit model."""
+    if len(measured) == WORDS:
+        errors = [measured[word] for word in range(WORDS)]
+        model = bit_model(measured)
+        print(f"{name}: bit model within {max(abs(a - b) for a, b in zip(model, errors)):.3f} LSB "
+              f"of the sweep", flush=True)
+        label = "by word"
+    else:
+        errors = bit_model(measured)
+        print(f"{name}: boundary error of words " + " ".join(f"{word}:{measured[word]:+.3f}" for word in sorted(measured)),
+              flush=True)
+        label = "by word, bit model"
+    print(f"{name}: boundary error {label} " + " ".join(f"{e:+.3f}" for e in errors), flush=True)
+    return errors
+
+
+def same_draw(first, second, tolerance=SAME_DRAW_VOLTS):
+    """Fail unless two sessions read the same slots alike, which shows that they drew the same devices."""
+    if len(first) != len(second) or not first:
+        raise ValueError(f"{len(first)} and {len(second)} readings to compare")
+    worst_difference = 0.0
+    for (word, code, a), (other_word, other_code, b) in zip(first, second):
+        if (word, code) != (other_word, other_code):
+            raise ValueError(f"word {word} code {code} compared with word {other_word} code {other_code}")
+        difference = abs(_number(a) - _number(b))
+        if not difference <= tolerance:
+            raise RuntimeError(f"word {word} code {code} reads {a:.9g} V and {b:.9g} V in the two sessions, "
+                               f"so they did not draw the same devices")
+        worst_difference = max(worst_difference, difference)
+    return worst_difference
+
+
+# runs
 
 def run(folder, header, netlist, corner_vdd, corner_temp, search_only=False, stem="dacstatic"):
-    """Simulate the sweeps and return, for each, the boundary error of every word and the X readings.
+    """Simulate the sweeps of the full schedule and return, for each, the boundary error of every word and X.
 
     A sweep that reads only the search words returns the bit model's errors for all 32 words.
     """
-    plan = phases(corner_vdd, corner_temp, search_only)
-    names = []
-    for phase in plan:
-        reads, _ = phase_reads(phase)
-        names += [measure_name(phase, node, word, code) for word, code, _ in reads for node in ("xp", "xn")]
-        names += [f"{phase[0][0]}{node}_{kind}" for node in ("lp", "ln") for kind in ("min", "max")]
-    values = simulate(folder, deck(header, netlist, plan), names, stem)
-
+    found = session(folder, header, netlist, blocks(), phases(corner_vdd, corner_temp, search_only), stem)
     results = {}
-    for phase in plan:
-        name = phase[0]
-
-        def x(word, code, phase=phase):
-            return values[measure_name(phase, "xp", word, code)] - values[measure_name(phase, "xn", word, code)]
-
-        lsb = lsb_of(x(MID_WORD, 0), x(MID_WORD, LSB_CODE))
-        words = sorted({word for word, _, _ in phase_reads(phase)[0]})
-        measured = {word: boundary_error(x(word, 0), x(word, 31), x(word, 992), lsb) for word in words}
-        if len(measured) == WORDS:
-            errors = [measured[word] for word in range(WORDS)]
-            model = bit_model(measured)
-            print(f"{name}: bit model within {max(abs(a - b) for a, b in zip(model, errors)):.3f} LSB "
-                  f"of the sweep", flush=True)
-        else:
-            errors = bit_model(measured)
-            print(f"{name}: boundary error of words " + " ".join(f"{word}:{measured[word]:+.3f}" for word in words),
-                  flush=True)
-        low = min(values[name[0] + "lp_min"], values[name[0] + "ln_min"])
-        high = max(values[name[0] + "lp_max"], values[name[0] + "ln_max"])
-        label = "by word" if len(measured) == WORDS else "by word, bit model"
-        print(f"{name}: boundary error {label} " + " ".join(f"{e:+.3f}" for e in errors), flush=True)
-        print(f"{name}: L from {low:.3f} to {high:.3f} V", flush=True)
-        results[name] = {"errors": errors, "x": x, "lsb": lsb}
+    for name, readings in found.items():
+        x = table(readings)
+        measured, lsb = boundary_errors(x)
+        results[name] = {"errors": all_words(name, measured), "x": lambda word, code, x=x: x[word, code], "lsb": lsb}
     if "search" not in results:
         results["search"] = results["corner"]
     return results
+
+
+def run_draw(folder, header, netlist, corner_vdd, corner_temp):
+    """One mismatch draw: the search words at 1.2 V and 27 C, then only mid-code and the held word at the corner.
+
+    The second session must draw the same devices as the first. It therefore starts with the first
+    slots of the search, at the search's conditions, and the draw fails unless they read alike.
+    """
+    merged = at_search_conditions(corner_vdd, corner_temp)
+    first = search_blocks() + (msb_blocks() if merged else [])
+    search = session(folder, header, netlist, first, [("search", SEARCH_VDD, SEARCH_TEMP, slots(first))],
+                     "dacstatic_search")["search"]
+    measured, _ = boundary_errors(table(search[:search_slots()]))
+    errors = all_words("search", measured)
+    held = best_word(errors)
+
+    # take the search's readings where they are the corner's
+    corner = table(search) if merged else {}
+    missing = [(word, codes) for word, codes in draw_blocks(held) if any((word, code) not in corner for code in codes)]
+    if missing:
+        second = [check_block()] + missing
+        count = slots([check_block()])
+        sweeps = [("corner", corner_vdd, corner_temp, slots(second))]
+        if not merged:
+            sweeps.insert(0, ("check", SEARCH_VDD, SEARCH_TEMP, count))
+        found = session(folder, header, netlist, second, sweeps, "dacstatic_corner")
+        difference = same_draw(search[:count], found[sweeps[0][0]][:count])
+        print(f"second session reads the first {count} search slots within {difference * 1e6:.3f} uV", flush=True)
+        for word, code, value in found["corner"][count:]:
+            corner[word, code] = value
+
+    lsb = lsb_of(corner[MID_WORD, 0], corner[MID_WORD, LSB_CODE])
+    return {"errors": errors, "word": held, "x": lambda word, code: corner[word, code], "lsb": lsb}
 
 
 def single_steps(x, held, lsb):
@@ -377,19 +497,21 @@ def single_steps(x, held, lsb):
 
 
 def environment():
+    """Run folder, header, netlist, supply and temperature, and the draw's seed (empty in the nominal run)."""
     try:
-        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+        seed = os.environ["SIGNOFF_SEED"].strip()
+        values = (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                  float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set; run this bench through signoff")
+    if seed and not seed.isdigit():
+        raise SystemExit(f"SIGNOFF_SEED is {seed!r}, not a seed")
+    return values + (seed,)
 
 
-def main():
-    folder, header, netlist, vdd, temp = environment()
-    print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}: search at {SEARCH_VDD} V and {SEARCH_TEMP:g} C, "
-          f"figures at {vdd} V and {temp:g} C", flush=True)
+def nominal(folder, header, netlist, vdd, temp):
+    """Every word at the corner, for the trim range and step as well as the boundary figures."""
     results = run(folder, header, netlist, vdd, temp)
-
     word = best_word(results["search"]["errors"])
     errors = results["corner"]["errors"]
     steps = single_steps(results["corner"]["x"], word, results["corner"]["lsb"])
@@ -402,6 +524,36 @@ def main():
     print(f"trim_step_lsb = {trim_step(errors):.4f}")
     print(f"trim_word = {word}")
     print(f"worst_single_step_lsb = {abs(worst(steps)):.4f}")
+
+
+def draw(folder, header, netlist, vdd, temp):
+    """The boundary figures alone, with the held word read at the corner."""
+    result = run_draw(folder, header, netlist, vdd, temp)
+    word, x, lsb = result["word"], result["x"], result["lsb"]
+    untrimmed = boundary_error(x(MID_WORD, 0), x(MID_WORD, 31), x(MID_WORD, 992), lsb)
+    trimmed = boundary_error(x(word, 0), x(word, 31), x(word, 992), lsb)
+    steps = single_steps(x, word, lsb)
+    print(f"held word {word}: search error {result['errors'][word]:+.3f} LSB, corner error {trimmed:+.3f} LSB",
+          flush=True)
+    print(f"corner: boundary error {untrimmed:+.3f} LSB at word {MID_WORD}", flush=True)
+
+    print(f"boundary_untrimmed_lsb = {abs(untrimmed):.4f}")
+    print(f"boundary_trimmed_lsb = {abs(trimmed):.4f}")
+    print(f"trim_word = {word}")
+    print(f"worst_single_step_lsb = {abs(worst(steps)):.4f}")
+
+
+def main():
+    folder, header, netlist, vdd, temp, seed = environment()
+    kind = f"mismatch draw with seed {seed}" if seed else "nominal run"
+    print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {kind}: search at {SEARCH_VDD} V and {SEARCH_TEMP:g} C, "
+          f"figures at {vdd} V and {temp:g} C", flush=True)
+    if seed:
+        print("a draw reads only the boundary figures' words at the corner; the trim range and step come from "
+              "the nominal run", flush=True)
+        draw(folder, header, netlist, vdd, temp)
+    else:
+        nominal(folder, header, netlist, vdd, temp)
 
 
 if __name__ == "__main__":

@@ -171,10 +171,50 @@ def test_search_sweep_is_the_start_of_the_full_one():
     first = reads[:slots]
     assert sorted({word for word, _, _ in first}) == list(bench.SEARCH_WORDS)
     assert first[-1][:2] == (bench.MID_WORD, bench.LSB_CODE)
-    search_reads, stop = bench.phase_reads(("search", 1.2, 27.0))
+    assert bench.schedule(bench.search_blocks())[1] == first
+    search, corner = bench.phases(1.08, -40.0)
+    search_reads, stop = bench.sweep_reads(bench.blocks(), search)
     assert search_reads == first
     assert stop == pytest.approx(slots * bench.SLOT)
-    assert bench.phase_reads(("corner", 1.08, -40.0))[0] == reads
+    assert bench.sweep_reads(bench.blocks(), corner)[0] == reads
+    assert bench.phases(1.2, 27.0) == [("corner", 1.2, 27.0, len(reads))]
+    assert bench.phases(1.08, -40.0, search_only=True) == [search]
+
+
+def test_check_block_repeats_the_start_of_the_search():
+    reads = bench.schedule([bench.check_block()])[1]
+    assert reads == bench.schedule(bench.search_blocks())[1][:3]
+    assert [code for _, code, _ in reads] == [0, 31, 992]
+
+
+def test_draw_blocks_follow_code_992_as_in_the_full_schedule():
+    msb = [(30, (992,)), (16, (32, 64, 128, 256))]
+    assert bench.msb_blocks() == msb
+    assert bench.blocks()[-2][0] == 30
+    assert bench.draw_blocks(16) == [(16, (0, 31, 992, 512))] + msb
+    assert bench.draw_blocks(15) == [(15, (0, 31, 992)), (16, (0, 31, 992, 512))] + msb
+    for held in (15, 16):
+        codes = [code for _, codes in [bench.check_block()] + bench.draw_blocks(held) for code in codes]
+        starts = [codes.index(0, 1), codes.index(32)]
+        assert all(codes[start - 1] == 992 for start in starts)
+
+
+def test_sweep_cannot_read_past_its_schedule():
+    with pytest.raises(ValueError):
+        bench.sweep_reads([bench.check_block()], ("check", 1.2, 27.0, 4))
+    with pytest.raises(ValueError):
+        bench.sweep_reads([bench.check_block()], ("check", 1.2, 27.0, 0))
+
+
+def test_deck_runs_each_sweep_to_its_own_stop():
+    second = [bench.check_block(), (15, bench.CODES)]
+    text = bench.deck("h.spice", "n.spice", second, [("check", 1.2, 27.0, 2), ("corner", 1.08, -40.0, 5)])
+    runs = [line for line in text.splitlines() if line.startswith(("alterparam", "option temp", "tran"))]
+    assert runs == ["alterparam vsup=1.2", "option temp=27.0", "tran 10n 6e-06 0 50n",
+                    "alterparam vsup=1.08", "option temp=-40.0", "tran 10n 1.5e-05 0 50n"]
+    assert "meas tran check_xp_1 find v(xp) at=5.99e-06" in text
+    assert "meas tran corner_xn_4 find v(xn) at=1.499e-05" in text
+    assert "check_xp_2" not in text
 
 
 def test_bit_model_rebuilds_an_additive_bank():
@@ -212,3 +252,180 @@ def test_single_steps_at_the_held_word():
     assert len(steps) == 31
     assert steps[7] == pytest.approx(0.3 - 0.31)
     assert steps[0] == pytest.approx(-0.31)
+
+
+# readings by slot
+
+def test_table_refuses_a_code_read_twice():
+    assert bench.table([(16, 0, -0.8), (16, 31, -0.75)]) == {(16, 0): -0.8, (16, 31): -0.75}
+    with pytest.raises(ValueError):
+        bench.table([(16, 0, -0.8), (16, 0, -0.8)])
+    with pytest.raises(ValueError):
+        bench.table([(16, 0, float("nan"))])
+
+
+def test_boundary_errors_of_the_words_read():
+    light, heavy = voltages(lsb_array_gain=0.98), voltages(lsb_array_gain=1.01)
+    x = {(16, code): light(code) for code in (0, 31, 992, 512)}
+    x.update({(5, code): heavy(code) for code in bench.CODES})
+    x[7, 0] = heavy(0)
+    errors, lsb = bench.boundary_errors(x)
+    assert lsb == pytest.approx(LSB)
+    assert errors == pytest.approx({5: -0.31, 16: 0.62})
+
+
+def test_same_draw_passes_equal_readings_and_fails_others():
+    first = [(0, 0, -0.8438520), (0, 31, -0.7989601)]
+    close = [(0, 0, -0.8438523), (0, 31, -0.7989601)]
+    other = [(0, 0, -0.8436529), (0, 31, -0.7987215)]
+    assert bench.same_draw(first, close) == pytest.approx(0.3e-6)
+    assert bench.same_draw(close, first) == pytest.approx(0.3e-6)
+    with pytest.raises(RuntimeError):
+        bench.same_draw(first, other)
+    with pytest.raises(RuntimeError):
+        bench.same_draw(other, first)
+    with pytest.raises(ValueError):
+        bench.same_draw(first, first[:1])
+    with pytest.raises(ValueError):
+        bench.same_draw(first, [(0, 31, -0.7989601), (0, 0, -0.8438520)])
+    with pytest.raises(ValueError):
+        bench.same_draw([], [])
+
+
+# runs on a made-up array
+
+def reading(word, code, centre, offset):
+    """X of an array whose boundary error falls 0.24 LSB a word and crosses zero at the centre, plus an offset."""
+    error = 0.24 * (centre - word) + offset
+    return voltages(lsb_array_gain=1 - error / 31)(code)
+
+
+class Sessions:
+    """Stands in for ngspice: the corner adds its offset to every word, and later sessions add a shift to X."""
+
+    def __init__(self, centre, corner_offset=0.05, later_shift=0.0):
+        self.centre, self.corner_offset, self.later_shift = centre, corner_offset, later_shift
+        self.calls = []
+
+    def __call__(self, folder, header, netlist, schedule_blocks, sweeps, stem):
+        shift = self.later_shift if self.calls else 0.0
+        self.calls.append((schedule_blocks, sweeps, stem))
+        found = {}
+        for sweep in sweeps:
+            offset = 0.0 if bench.at_search_conditions(sweep[1], sweep[2]) else self.corner_offset
+            reads, _ = bench.sweep_reads(schedule_blocks, sweep)
+            found[sweep[0]] = [(word, code, reading(word, code, self.centre, offset) + shift) for word, code, _ in reads]
+        return found
+
+
+def test_draw_at_slow_cold_reads_the_held_word_at_the_corner(monkeypatch):
+    sessions = Sessions(centre=14.6)
+    monkeypatch.setattr(bench, "session", sessions)
+    result = bench.run_draw("run", "h", "n", 1.08, -40.0)
+    assert result["word"] == 15
+    (first, first_sweeps, _), (second, second_sweeps, _) = sessions.calls
+    assert first == bench.search_blocks()
+    assert first_sweeps == [("search", 1.2, 27.0, 22)]
+    assert second == [bench.check_block()] + bench.draw_blocks(15)
+    assert second_sweeps == [("check", 1.2, 27.0, 3), ("corner", 1.08, -40.0, 3 + 3 + 4 + 1 + 4)]
+    x, lsb = result["x"], result["lsb"]
+    assert lsb == pytest.approx(LSB)
+    assert bench.boundary_error(x(15, 0), x(15, 31), x(15, 992), lsb) == pytest.approx(-0.046)
+    assert bench.boundary_error(x(16, 0), x(16, 31), x(16, 992), lsb) == pytest.approx(-0.286)
+    assert result["errors"][15] == pytest.approx(-0.096)
+
+
+def test_draw_at_typ_takes_the_search_when_it_holds_the_held_word(monkeypatch):
+    sessions = Sessions(centre=16.3)
+    monkeypatch.setattr(bench, "session", sessions)
+    result = bench.run_draw("run", "h", "n", 1.2, 27.0)
+    assert result["word"] == 16
+    assert len(sessions.calls) == 1
+    assert sessions.calls[0][0] == bench.search_blocks() + [(30, (992,)), (16, (32, 64, 128, 256))]
+    x = result["x"]
+    assert bench.boundary_error(x(16, 0), x(16, 31), x(16, 992), result["lsb"]) == pytest.approx(0.072)
+
+
+def test_draw_at_typ_reads_a_held_word_outside_the_search(monkeypatch):
+    sessions = Sessions(centre=14.6)
+    monkeypatch.setattr(bench, "session", sessions)
+    result = bench.run_draw("run", "h", "n", 1.2, 27.0)
+    assert result["word"] == 15
+    second, sweeps, _ = sessions.calls[1]
+    assert second == [bench.check_block(), (15, bench.CODES)]
+    assert sweeps == [("corner", 1.2, 27.0, 6)]
+    x = result["x"]
+    assert bench.boundary_error(x(15, 0), x(15, 31), x(15, 992), result["lsb"]) == pytest.approx(-0.096)
+
+
+@pytest.mark.parametrize("shift", [5e-6, -5e-6])
+def test_draw_fails_when_its_sessions_draw_other_devices(monkeypatch, shift):
+    monkeypatch.setattr(bench, "session", Sessions(centre=14.6, later_shift=shift))
+    with pytest.raises(RuntimeError, match="same devices"):
+        bench.run_draw("run", "h", "n", 1.08, -40.0)
+
+
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_draw_prints_the_boundary_figures_alone(monkeypatch, capsys):
+    monkeypatch.setattr(bench, "session", Sessions(centre=14.6))
+    bench.draw("run", "h", "n", 1.08, -40.0)
+    printed = figures(capsys.readouterr().out)
+    assert printed["boundary_untrimmed_lsb"] == "0.2860"
+    assert printed["boundary_trimmed_lsb"] == "0.0460"
+    assert printed["trim_word"] == "15"
+    assert printed["worst_single_step_lsb"] == "0.0460"
+    assert "trim_range_lsb" not in printed and "trim_step_lsb" not in printed
+
+
+def test_nominal_run_prints_every_figure(monkeypatch, capsys):
+    sessions = Sessions(centre=14.6)
+    monkeypatch.setattr(bench, "session", sessions)
+    bench.nominal("run", "h", "n", 1.08, -40.0)
+    printed = figures(capsys.readouterr().out)
+    assert printed == {"boundary_untrimmed_lsb": "0.2860", "boundary_trimmed_lsb": "0.0460",
+                       "trim_range_lsb": "3.5540", "trim_step_lsb": "0.2400", "trim_word": "15",
+                       "worst_single_step_lsb": "0.0460"}
+    assert [sweeps for _, sweeps, _ in sessions.calls] == [bench.phases(1.08, -40.0)]
+
+
+def test_search_alone_gives_the_trim_word(monkeypatch):
+    sessions = Sessions(centre=14.6)
+    monkeypatch.setattr(bench, "session", sessions)
+    results = bench.run("run", "h", "n", 1.2, 27.0, search_only=True, stem="trimsearch")
+    assert bench.best_word(results["search"]["errors"]) == 15
+    assert results["search"]["errors"][31] == pytest.approx(0.24 * (14.6 - 31))
+    assert [(sweeps, stem) for _, sweeps, stem in sessions.calls] == [([("search", 1.2, 27.0, 22)], "trimsearch")]
+
+
+def test_session_fails_on_a_missing_measure(monkeypatch, tmp_path):
+    sweeps = [("check", 1.2, 27.0, 2)]
+    lines = [f"check_{node}_{slot} = 0.4" for slot in range(2) for node in ("xp", "xn")]
+    lines += [f"check_{node}_{kind} = 0.1" for node in ("lp", "ln") for kind in ("min", "max")]
+
+    def ngspice(stdout):
+        return lambda *args, **kwargs: bench.subprocess.CompletedProcess(args, 0, stdout, "")
+
+    monkeypatch.setattr(bench.subprocess, "run", ngspice("\n".join(lines) + "\n"))
+    assert bench.session(tmp_path, "h", "n", [bench.check_block()], sweeps, "check")["check"] == [(0, 0, 0.0), (0, 31, 0.0)]
+    monkeypatch.setattr(bench.subprocess, "run", ngspice("\n".join(lines[1:]) + "\n"))
+    with pytest.raises(ValueError, match="check_xp_0"):
+        bench.session(tmp_path, "h", "n", [bench.check_block()], sweeps, "check")
+
+
+def test_environment_tells_a_draw_from_the_nominal_run(monkeypatch):
+    for name, value in {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                        "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40"}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert bench.environment()[-1] == ""
+    monkeypatch.setenv("SIGNOFF_SEED", "10002")
+    assert bench.environment()[-1] == "10002"
+    monkeypatch.setenv("SIGNOFF_SEED", "ten")
+    with pytest.raises(SystemExit):
+        bench.environment()
+    monkeypatch.delenv("SIGNOFF_SEED")
+    with pytest.raises(SystemExit):
+        bench.environment()
