@@ -135,7 +135,7 @@ The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole c
 |---|---|---|
 | convert | command | trim search on the static DAC, then the whole converter on eight DC inputs (codes 20, 150, 333, 511, 512, 700, 888, 1003), then the model on the same inputs |
 | track | deck | error of the sampled input after a full-scale step and after steps to mid-scale from codes 1003 and 20 |
-| dacstatic | command | drivers and array as a transient with the real track and hold times, every trim word |
+| dacstatic | command | drivers and array as a transient with the real track and hold times, every trim word in the nominal run, and in a mismatch draw the search words, the held word and mid-code |
 | noise | deck | .noise of the comparator at its integration bias, plus kT/C of X, both referred to the input by the gain from the array |
 | offset | deck | slow ramp across the comparator, 30 mismatch samples |
 | power | command | four conversions on transistors, plus OpenSTA on the routed controller |
@@ -151,7 +151,7 @@ Four faults are planted in copies of the project and must be caught: the control
 
 ## Run time
 
-The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 18.7 to 19.3 CPU-minutes a corner. The note on the converter's run time gives what was tried.
+The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 18.7 to 19.3 CPU-minutes a corner. The note on the converter's run time gives what was tried. The static DAC testbench's mismatch draws now read at the corner only the words that their rows need, which takes a draw at slow_cold from 124 to 34 CPU-seconds of ngspice on the extracted array (`signoff sim signoff/sar10.toml dacstatic --corner slow_cold --samples 2`). The note on the static DAC testbench's run time gives the figures.
 
 ## Documents
 
