@@ -292,12 +292,13 @@ def simulate(folder, text, names, stem="convert"):
 
 
 def model_codes(folder, word):
-    """Model codes at the transistors' trim word, and the word that the production trim picks on the model."""
+    """Model codes at the transistors' trim word with the leakage of X and L, and the word that the production trim picks on the model."""
     parameters = extract.from_environment(folder)
     (positive, negative), _, _ = draws.trimmed_pair(parameters, word=word)
     _, production_word, _ = draws.trimmed_pair(parameters)
     vd = np.array([differential(code) for code in TEST_CODES])
-    return array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2).tolist(), production_word
+    codes = array.convert(positive, negative, VCM + vd / 2, VCM - vd / 2, leak=parameters.leak)
+    return codes.tolist(), production_word
 
 
 def main():

@@ -1,5 +1,7 @@
 """Charge model, linearity and trim."""
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -188,3 +190,22 @@ def test_leak_from_l_moves_x_through_the_bridge():
 def test_leak_refuses_a_garbled_table(volts, amps):
     with pytest.raises(ValueError):
         array.Leak(volts, amps, amps)
+
+
+
+@pytest.mark.parametrize("lsb_count", [0.0, 3.0])
+def test_convert_model_codes_keep_the_leakage(monkeypatch, lsb_count):
+    from benches import convert
+
+    print(f"model codes of the convert testbench with a leak from XP worth {lsb_count:g} LSB")
+    parameters = draws.default_parameters()
+    current = leak_for_lsb(array.with_trim(*draws.side(parameters), 16), lsb_count)
+    parameters = replace(parameters, leak=(constant_leak(current), None))
+    monkeypatch.setattr(convert.extract, "from_environment", lambda folder: parameters)
+    codes, word = convert.model_codes(".", 16)
+    moved = np.array(codes) - convert.TEST_CODES
+    # Code 511 cannot move up, since its first decision comes before the leak has acted.
+    assert np.all((moved >= 0) & (moved <= lsb_count + 1))
+    assert np.median(moved) == pytest.approx(lsb_count, abs=1)
+    if not lsb_count:
+        assert word == 16
