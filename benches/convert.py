@@ -292,7 +292,10 @@ def simulate(folder, text, names, stem="convert"):
 
 
 def model_codes(folder, word):
-    """Model codes at the transistors' trim word with the leakage of X and L, and the word that the production trim picks on the model."""
+    """Model codes at the corner with the transistors' trim word, and the word that the production trim picks on the model.
+
+    Both words come from 1.2 V and 27 C, and the codes keep the leakage of X and L at the corner.
+    """
     parameters = extract.from_environment(folder)
     (positive, negative), _, _ = draws.trimmed_pair(parameters, word=word)
     _, production_word, _ = draws.trimmed_pair(parameters)

@@ -155,9 +155,14 @@ def ideal_code(vd):
     return np.clip(np.floor(np.asarray(vd) / LSB) + CODES // 2, 0, CODES - 1).astype(int)
 
 
-def with_trim(side, bank, word):
-    """The side with bank capacitors (bits 0 to 4) set by word: set ones join the bridge."""
+def with_trim(side, bank, word, load=None):
+    """The side with bank capacitors (bits 0 to 4) set by word: set ones join the bridge.
+
+    load, where given, holds for each of the 32 words the capacitance that the set bits' switches
+    and wiring add to L beyond the bridge.
+    """
     chosen = bits_of(word).astype(float)[:5]
     moved = float(np.dot(bank, chosen))
     cleared = float(np.sum(bank)) - moved
-    return replace(side, bridge=side.bridge + moved, x_other=side.x_other + cleared)
+    extra = 0.0 if load is None else float(load[word])
+    return replace(side, bridge=side.bridge + moved, x_other=side.x_other + cleared, l_other=side.l_other + extra)

@@ -33,28 +33,45 @@ def comparator_noise(folder):
     return float(found[-1]) * 1e-3
 
 
+def record_of(parameters):
+    """Parameters as JSON values, with the set for the trim conditions nested under at_trim."""
+    record = {}
+    for name, value in parameters.__dict__.items():
+        if name == "leak" and value is not None:
+            value = {key: [float(item) for item in getattr(value, key)] for key in ("volts", "x_amps", "l_amps")}
+        elif name == "at_trim" and value is not None:
+            value = record_of(value)
+        elif isinstance(value, tuple):
+            value = [float(item) for item in value]
+        record[name] = value
+    return record
+
+
 def write_parameters(parameters, path):
     """Save the parameters, draw count and seed of the run as JSON, so that the draws can be rebuilt."""
-    record = {name: value for name, value in parameters.__dict__.items() if name != "leak"}
-    record = {name: list(value) if isinstance(value, tuple) else value for name, value in record.items()}
-    leak = parameters.leak
-    record["leak"] = None if leak is None else {name: [float(value) for value in getattr(leak, name)]
-                                                for name in ("volts", "x_amps", "l_amps")}
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "draws": DRAWS, "seed": SEED, "parameters": record}
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "draws": DRAWS, "seed": SEED, "parameters": record_of(parameters)}
     Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def describe(parameters, label):
+    print(f"{label}: unit {parameters.unit * 1e15:.2f} fF, bridge {parameters.bridge * 1e15:.2f} fF, "
+          f"bank {' '.join(f'{value * 1e15:.3f}' for value in parameters.bank)} fF, "
+          f"L other {parameters.l_other * 1e15:.1f} fF", flush=True)
+    volts, leak_x = parameters.leak.volts, parameters.leak.x_amps
+    print(f"{label}: leakage of X at {volts[0]:.2f} V and {volts[-1]:.2f} V: {leak_x[0] * 1e9:.3f} and "
+          f"{leak_x[-1] * 1e9:.3f} nA", flush=True)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    print("extracting the array at this corner", flush=True)
     parameters = extract.from_environment(folder)
     noise = comparator_noise(folder)
     parameters = draws.Parameters(**{**parameters.__dict__, "noise": noise})
-    print(f"unit {parameters.unit * 1e15:.2f} fF, bridge {parameters.bridge * 1e15:.2f} fF, "
-          f"bank step {parameters.bank[0] * 1e15:.3f} fF, L other {parameters.l_other * 1e15:.1f} fF, "
-          f"noise {noise * 1e3:.3f} mV", flush=True)
-    volts, leak_x = parameters.leak.volts, parameters.leak.x_amps
-    print(f"leakage of X at {volts[0]:.2f} V and {volts[-1]:.2f} V: {leak_x[0] * 1e9:.3f} and {leak_x[-1] * 1e9:.3f} nA", flush=True)
+    describe(parameters, "corner")
+    if parameters.at_trim is not None:
+        describe(parameters.at_trim, "trim conditions")
+    print(f"comparator noise {noise * 1e3:.3f} mV; trim words are chosen at {extract.TRIM_VDD:g} V and "
+          f"{extract.TRIM_TEMP:g} C, figures are taken at the corner", flush=True)
     write_parameters(parameters, folder / "model_parameters.json")
     worst, words, _ = draws.run(parameters, DRAWS, SEED, progress=20)
     print(f"model, {DRAWS} trimmed mismatch draws, seed {SEED}: trim words from {min(words)} to {max(words)}, "

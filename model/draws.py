@@ -18,7 +18,10 @@ class Parameters:
     bank: the five trim capacitors; x_other, l_other: all other capacitance from X
     and L to fixed nodes; unit_sigma, bank_sigma: relative mismatch of one unit and
     of each bank capacitor; noise: input-referred noise (V rms, differential);
-    leak: leakage of the floating top nodes (array.Leak), or None.
+    leak: leakage of the floating top nodes (array.Leak), or None; bank_load: for each of
+    the 32 words, the capacitance that the set bank bits add to L beyond the bridge, or None;
+    at_trim: the same array at the corner's process with 1.2 V and 27 C, where the trim word
+    is chosen, or None where the corner itself lies there.
     """
 
     unit: float
@@ -30,41 +33,74 @@ class Parameters:
     bank_sigma: tuple
     noise: float = 0.0
     leak: object = None
+    bank_load: tuple = None
+    at_trim: object = None
+
+    @property
+    def for_trim(self):
+        return self if self.at_trim is None else self.at_trim
 
 
-def side(parameters, rng=None):
-    """One side of the array, drawn where rng is given, else nominal."""
+@dataclass(frozen=True)
+class Deviation:
+    """Deviations of one side's capacitors in one draw, each the sum of the standard normal draws of its units."""
+
+    msb: tuple
+    lsb: tuple
+    bank: tuple
+    sample: float
+    term: float
+    bridge: float
+
+
+NOMINAL = Deviation((0.0,) * 5, (0.0,) * 5, (0.0,) * 5, 0.0, 0.0, 0.0)
+
+
+def deviation(rng):
+    """Deviations of one side, drawn in the model's earlier order so that a seed keeps its draws."""
     def units(count):
-        if rng is None:
-            return parameters.unit * count
-        return parameters.unit * np.sum(1 + parameters.unit_sigma * rng.standard_normal(count))
+        return float(np.sum(rng.standard_normal(count)))
 
-    msb = np.array([units(weight) for weight in MSB_WEIGHTS])
-    lsb = np.array([units(weight) for weight in LSB_WEIGHTS])
-    bank = np.array(parameters.bank)
-    if rng is not None:
-        bank = bank * (1 + np.array(parameters.bank_sigma) * rng.standard_normal(5))
+    msb = tuple(units(weight) for weight in MSB_WEIGHTS)
+    lsb = tuple(units(weight) for weight in LSB_WEIGHTS)
+    bank = tuple(float(value) for value in rng.standard_normal(5))
+    return Deviation(msb, lsb, bank, units(1), units(1), units(1))
+
+
+def side(parameters, drawn=NOMINAL):
+    """One side of the array with the deviations of a draw, nominal by default."""
+    def units(count, normal):
+        return parameters.unit * (count + parameters.unit_sigma * normal)
+
+    msb = np.array([units(weight, normal) for weight, normal in zip(MSB_WEIGHTS, drawn.msb)])
+    lsb = np.array([units(weight, normal) for weight, normal in zip(LSB_WEIGHTS, drawn.lsb)])
+    bank = np.array(parameters.bank) * (1 + np.array(parameters.bank_sigma) * np.array(drawn.bank))
     extra_bridge = parameters.bridge - parameters.unit
-    base = Side(msb, units(1), lsb, units(1), units(1) + extra_bridge, parameters.x_other, parameters.l_other)
+    base = Side(msb, units(1, drawn.sample), lsb, units(1, drawn.term), units(1, drawn.bridge) + extra_bridge,
+                parameters.x_other, parameters.l_other)
     return base, bank
 
 
 def trimmed_pair(parameters, rng=None, word=None):
-    """Both sides, trimmed by the production procedure unless a word is given."""
-    (positive, bank_p), (negative, bank_n) = side(parameters, rng), side(parameters, rng)
+    """Both sides at the corner, trimmed by the production procedure unless a word is given.
 
-    def pair(chosen):
-        return with_trim(positive, bank_p, chosen), with_trim(negative, bank_n, chosen)
+    The procedure runs on the same draw at the trim conditions (parameters.for_trim), and
+    the error_at returned gives the boundary error at the corner.
+    """
+    drawn = (deviation(rng), deviation(rng)) if rng is not None else (NOMINAL, NOMINAL)
 
-    def error_at(chosen):
-        arrays = pair(chosen)
-        codes = trim.codes_read()
-        levels = trim.levels_of(lambda wanted: linearity.transitions(*arrays, wanted, leak=parameters.leak), codes)
+    def pair(chosen, at):
+        (positive, bank_p), (negative, bank_n) = (side(at, one) for one in drawn)
+        return with_trim(positive, bank_p, chosen, at.bank_load), with_trim(negative, bank_n, chosen, at.bank_load)
+
+    def error(chosen, at):
+        arrays = pair(chosen, at)
+        levels = trim.levels_of(lambda wanted: linearity.transitions(*arrays, wanted, leak=at.leak), trim.codes_read())
         return trim.boundary_error(levels)
 
     if word is None:
-        word, _ = trim.search(error_at)
-    return pair(word), word, error_at
+        word, _ = trim.search(lambda chosen: error(chosen, parameters.for_trim))
+    return pair(word, parameters), word, lambda chosen: error(chosen, parameters)
 
 
 def gain(array):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,14 @@ from .array import Leak, VCM, VREF
 from .draws import Parameters
 
 FREQUENCY = 1e6
+READ_WORDS = tuple(range(32))
+# sampling unit on X and termination on L, the only plates that reach one top node alone
+PLATES = ("bp10", "bp11")
+HOLD_HENRY = 1e9
+RECIPROCITY = 0.01
+ADDITIVE = 0.01
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
 CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 BANK_SIDE_UM = 1.67
 BANK_SIGMA = 0.01 / BANK_SIDE_UM
@@ -48,46 +57,64 @@ def unit_side_um(netlist):
     return sides.pop()
 
 
-def deck(header, netlist, word, driven):
+def deck(header, netlist, vdd):
+    """AC responses of XP and LP to the sampling unit and to the termination at each word read."""
     trim = " ".join(f"trim{bit}" for bit in range(5))
     trimb = " ".join(f"trimb{bit}" for bit in range(5))
     plates_p = " ".join(f"bp{index}" for index in range(12))
     plates_n = " ".join(f"bn{index}" for index in range(12))
-    lines = [f"* array response, word {word}, {driven} driven", f".include {header}", f".include {netlist}",
-             "Vdd vdd 0 {vdd}", "Vcm vcm 0 0.45"]
-    lines += [f"Vt{bit} trim{bit} 0 {{vdd*{(word >> bit) & 1}}}" for bit in range(5)]
-    lines += [f"V{name} {name} 0 0" + (" ac 1" if name == driven else "") for name in plates_p.split() + plates_n.split()]
+    lines = ["* array responses", f".include {header}", f".include {netlist}", "Vdd vdd 0 {vdd}", f"Vcm vcm 0 {VCM}"]
+    lines += [f"Vt{bit} trim{bit} 0 dc 0" for bit in range(5)]
+    lines += [f"V{name} {name} 0 dc 0 ac 0" for name in plates_p.split() + plates_n.split()]
     lines += [f"Xdac xp xn lp ln {plates_p} {plates_n} {trim} {trimb} vcm 0 cdac",
               "Xwires xp xn lp ln 0 cdac_wires",
               f"Xtrim {trim} {trimb} vdd 0 trimbuf",
               "Xtop xp xn lp ln vcm 0 vdd 0 topsw",
-              "Xcomp xp xn vdd 0 cmp vdd 0 comp",
-              f".ac lin 1 {FREQUENCY} {FREQUENCY}",
-              ".control", "run", "print vr(xp) vr(lp)", ".endc", ".end"]
+              "Xcomp xp xn vdd 0 cmp vdd 0 comp"]
+    lines += ["* Hold the top nodes at VCM for the operating point alone. Left floating, the operating point",
+              "* failed and left them near 0 V instead of at VCM, where a conversion decides."]
+    lines += [f"L{node} {node} vcm {HOLD_HENRY:g}" for node in ("xp", "xn", "lp", "ln")]
+    lines += [".control"]
+    for word in READ_WORDS:
+        lines += [f"alter vt{bit} dc = {vdd * ((word >> bit) & 1):g}" for bit in range(5)]
+        for plate in PLATES:
+            lines += [f"alter v{name} acmag = {int(name == plate)}" for name in PLATES]
+            lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                      f"let x_{word}_{plate} = vr(xp)", f"let l_{word}_{plate} = vr(lp)",
+                      f"print x_{word}_{plate} l_{word}_{plate}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def respond(folder, header, netlist, word, driven):
-    path = Path(folder) / f"array_w{word}_{driven}.sp"
-    path.write_text(deck(header, netlist, word, driven))
+def respond(folder, header, netlist, vdd, tag=""):
+    """{word: {plate: (response of XP, response of LP)}} from one ngspice run."""
+    path = Path(folder) / f"array{tag}.sp"
+    path.write_text(deck(header, netlist, vdd))
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=600)
-    found = dict(re.findall(r"(?m)^vr\((xp|lp)\)\s*=\s*(\S+)", done.stdout))
-    if done.returncode or len(found) != 2 or re.search(r"(?m)^(Error|ERROR)", done.stdout):
+    found = {(node, int(word), plate): float(value) for node, word, plate, value
+             in re.findall(r"(?m)^([xl])_(\d+)_(bp\d+)\s*=\s*(\S+)\s*$", done.stdout)}
+    wanted = [(node, word, plate) for node in "xl" for word in READ_WORDS for plate in PLATES]
+    if done.returncode or re.search(r"(?m)^(Error|ERROR)", done.stdout) or sorted(found) != sorted(wanted):
         raise RuntimeError(f"array AC run failed: {path}\n{done.stdout[-1500:]}")
-    return float(found["xp"]), float(found["lp"])
+    return {word: {plate: (found["x", word, plate], found["l", word, plate]) for plate in PLATES} for word in READ_WORDS}
 
 
-def solve(unit, msb_response, lsb_response, weight=16):
-    """Total X and L capacitance and the bridge from the responses to one MSB and one LSB plate."""
-    x_from_msb, l_from_msb = msb_response
-    x_from_lsb, l_from_lsb = lsb_response
-    if min(x_from_msb, l_from_msb, x_from_lsb, l_from_lsb) <= 0:
+def solve(unit, on_x, on_l):
+    """Total X and L capacitance and the bridge from the responses to a unit plate on X alone and one on L alone.
+
+    The responses per unit plate form the inverse of the two-node capacitance matrix.
+    """
+    responses = np.array([[on_x[0], on_l[0]], [on_x[1], on_l[1]]], float) / unit
+    if not np.all(np.isfinite(responses)) or np.any(responses <= 0):
         raise ValueError("every response of the array must be positive")
-    bridge_over_l = l_from_msb / x_from_msb
-    bridge_over_x = x_from_lsb / l_from_lsb
-    x_total = weight * unit / (x_from_msb * (1 - bridge_over_l * bridge_over_x))
-    bridge = bridge_over_x * x_total
-    return x_total, bridge / bridge_over_l, bridge
+    if abs(responses[0, 1] / responses[1, 0] - 1) > RECIPROCITY:
+        raise ValueError(f"the array is not reciprocal: {responses[0, 1]:.4g} against {responses[1, 0]:.4g}")
+    capacitance = np.linalg.inv(responses)
+    x_total, l_total = capacitance[0, 0], capacitance[1, 1]
+    bridge = -(capacitance[0, 1] + capacitance[1, 0]) / 2
+    if min(x_total, l_total, bridge) <= 0 or bridge >= min(x_total, l_total):
+        raise ValueError("the responses give no physical array")
+    return x_total, l_total, bridge
 
 
 def leak_deck(header, netlist, word, swept):
@@ -110,9 +137,9 @@ def leak_deck(header, netlist, word, swept):
     return "\n".join(lines) + "\n"
 
 
-def leak_currents(folder, header, netlist, word, swept):
+def leak_currents(folder, header, netlist, word, swept, tag=""):
     """Current out of one top node at each voltage from 0 to VREF."""
-    path = Path(folder) / f"leak_{swept}.sp"
+    path = Path(folder) / f"leak_{swept}{tag}.sp"
     path.write_text(leak_deck(header, netlist, word, swept))
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=600)
     rows = re.findall(r"(?m)^\s*(\d+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", done.stdout)
@@ -124,26 +151,71 @@ def leak_currents(folder, header, netlist, word, swept):
     return volts, np.array([float(row[2]) for row in rows])
 
 
-def leakage(folder, header, netlist, word=16):
+def leakage(folder, header, netlist, word=16, tag=""):
     """Leakage of X and L through their off switches at the corner, at the mid trim word."""
-    volts, x_amps = leak_currents(folder, header, netlist, word, "xp")
-    _, l_amps = leak_currents(folder, header, netlist, word, "lp")
+    volts, x_amps = leak_currents(folder, header, netlist, word, "xp", tag)
+    _, l_amps = leak_currents(folder, header, netlist, word, "lp", tag)
     return Leak(tuple(volts), tuple(x_amps), tuple(l_amps))
 
 
-def parameters(folder, header, netlist, cap_corner, noise=0.0):
+def parameters(folder, header, netlist, cap_corner, noise=0.0, tag=""):
+    """Array of one side from its AC responses, with each bank bit read at its own word."""
     side_um = unit_side_um(netlist)
     unit = unit_capacitance(cap_corner, side_um)
-    totals = {}
-    for word in (0, 31):
-        totals[word] = solve(unit, respond(folder, header, netlist, word, "bp9"), respond(folder, header, netlist, word, "bp4"))
-    (x_low, l_low, bridge_low), (_, _, bridge_high) = totals[0], totals[31]
-    bank = tuple((bridge_high - bridge_low) * 2 ** bit / 31 for bit in range(5))
+    responses = respond(folder, header, netlist, header_values(header)["vdd"], tag)
+    totals = {word: solve(unit, responses[word]["bp10"], responses[word]["bp11"]) for word in READ_WORDS}
+    x_low, l_low, bridge_low = totals[0]
+    bank = tuple(totals[1 << bit][2] - bridge_low for bit in range(5))
+    if min(bank) <= 0:
+        raise ValueError(f"a bank bit adds no bridge: {bank}")
+
+    # The bank bits add to the bridge one by one, but not to L, since their wires couple to each other.
+    for word, (_, _, bridge) in totals.items():
+        summed = bridge_low + sum(value for bit, value in enumerate(bank) if word >> bit & 1)
+        if abs(bridge - summed) > ADDITIVE * bank[0]:
+            raise ValueError(f"the bank bits of word {word} do not add up: {bridge:.5g} F against {summed:.5g} F")
+    load = tuple(float(totals[word][1] - l_low - (totals[word][2] - bridge_low)) for word in READ_WORDS)
+    print(f"bank bits {' '.join(f'{value * 1e15:.3f}' for value in bank)} fF, load on L at words 15 and 16 "
+          f"{load[15] * 1e15:.2f} and {load[16] * 1e15:.2f} fF", flush=True)
     x_other = x_low - 32 * unit - bridge_low - sum(bank)
     l_other = l_low - 32 * unit - bridge_low
     return Parameters(unit, bridge_low, bank, x_other, l_other, 0.01 / side_um, (BANK_SIGMA,) * 5, noise,
-                      leakage(folder, header, netlist))
+                      leakage(folder, header, netlist, tag=tag), load)
+
+
+def header_values(header):
+    """Supply and temperature that a corner header sets, each exactly once."""
+    text = Path(header).read_text()
+    values = {}
+    for name, pattern in (("vdd", r"(?mi)^\.param\s+vdd\s*=\s*(\S+)\s*$"), ("temp", r"(?mi)^\.temp\s+(\S+)\s*$")):
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise ValueError(f"{header} sets {name} {len(found)} times, once expected")
+        values[name] = float(found[0])
+    return values
+
+
+def trim_header(header, folder):
+    """The corner's header moved to the trim conditions, or None where it already sets them."""
+    values = header_values(header)
+    if abs(values["vdd"] - TRIM_VDD) < 1e-9 and abs(values["temp"] - TRIM_TEMP) < 1e-9:
+        return None
+    text = Path(header).read_text()
+    text = re.sub(r"(?mi)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={TRIM_VDD:g}", text)
+    text = re.sub(r"(?mi)^\.temp\s+\S+\s*$", f".temp {TRIM_TEMP:g}", text)
+    path = Path(folder) / "header_trim.spice"
+    path.write_text(text)
+    return path
 
 
 def from_environment(folder):
-    return parameters(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ.get("SIGNOFF_CAP", "typ"))
+    """Parameters at the corner, with those at the corner's process, 1.2 V and 27 C for the trim."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    cap_corner = os.environ.get("SIGNOFF_CAP", "typ")
+    print("reading the array at the corner", flush=True)
+    corner = parameters(folder, header, netlist, cap_corner)
+    moved = trim_header(header, folder)
+    if moved is None:
+        return corner
+    print(f"reading the array at {TRIM_VDD:g} V and {TRIM_TEMP:g} C for the trim", flush=True)
+    return replace(corner, at_trim=parameters(folder, moved, netlist, cap_corner, tag="_trim"))

@@ -81,26 +81,37 @@ def read_figures(log, names):
     return {name: found[name] for name in names}
 
 
+def parameters_from(values):
+    """Model parameters from their JSON record, with the trim conditions' set nested under at_trim."""
+    values = dict(values)
+    names = {field.name for field in dataclasses.fields(draws.Parameters)}
+    if set(values) != names:
+        raise ValueError(f"keys {sorted(set(values) ^ names)} do not match the model's parameters")
+    leak = values.pop("leak")
+    if leak is not None:
+        leak = Leak(*(tuple(float(value) for value in leak[name]) for name in ("volts", "x_amps", "l_amps")))
+    at_trim = values.pop("at_trim")
+    if at_trim is not None:
+        at_trim = parameters_from(at_trim)
+    lists = {"bank": 5, "bank_sigma": 5, "bank_load": WORDS}
+    for name, length in lists.items():
+        if values[name] is None and name == "bank_load":
+            continue
+        values[name] = tuple(float(value) for value in values[name])
+        if len(values[name]) != length:
+            raise ValueError(f"{name} holds {len(values[name])} values, not {length}")
+    scalars = {name: float(value) for name, value in values.items() if name not in lists}
+    numbers = [*scalars.values(), *values["bank"], *values["bank_sigma"], *(values["bank_load"] or ())]
+    if not all(np.isfinite(numbers)) or min(scalars["unit"], scalars["bridge"], *values["bank"]) <= 0:
+        raise ValueError("capacitances must be finite and positive")
+    return draws.Parameters(**{**values, **scalars, "leak": leak, "at_trim": at_trim})
+
+
 def load_parameters(path):
     """Parameters, draw count, seed and corner that the model testbench saved."""
     try:
         record = json.loads(read_text(path))
-        values = dict(record["parameters"])
-        names = {field.name for field in dataclasses.fields(draws.Parameters)}
-        if set(values) != names:
-            raise ValueError(f"keys {sorted(set(values) ^ names)} do not match the model's parameters")
-        leak = values.pop("leak")
-        if leak is not None:
-            leak = Leak(*(tuple(float(value) for value in leak[name]) for name in ("volts", "x_amps", "l_amps")))
-        for name in ("bank", "bank_sigma"):
-            values[name] = tuple(float(value) for value in values[name])
-            if len(values[name]) != 5:
-                raise ValueError(f"{name} holds {len(values[name])} values, not 5")
-        scalars = {name: float(value) for name, value in values.items() if name not in ("bank", "bank_sigma")}
-        numbers = [*scalars.values(), *values["bank"], *values["bank_sigma"]]
-        if not all(np.isfinite(numbers)) or min(scalars["unit"], scalars["bridge"], *values["bank"]) <= 0:
-            raise ValueError("capacitances must be finite and positive")
-        parameters = draws.Parameters(**{**values, **scalars, "leak": leak})
+        parameters = parameters_from(record["parameters"])
         count, seed = int(record["draws"]), int(record["seed"])
         corner = str(record["corner"])
     except (KeyError, TypeError, AttributeError) as error:

@@ -6,15 +6,24 @@ import pytest
 from model import array, extract
 
 
-def test_solve_recovers_a_known_array():
+def known_side():
     unit = extract.unit_capacitance("typ", 9.0)
     side = array.Side(unit * array.MSB_WEIGHTS.astype(float), unit, unit * array.LSB_WEIGHTS.astype(float), unit,
                       1.17 * unit, 0.3e-12, 4.2 * unit)
-    on_x, on_l = side.response()
+    return unit, side
+
+
+def unit_plate_responses(unit, side):
+    """Responses of X and L to a unit plate on X alone and to one on L alone."""
     det = side.x_total * side.l_total - side.bridge ** 2
-    msb = (on_x[4], 16 * unit * side.bridge / det)
-    lsb = (on_l[4], 16 * unit * side.x_total / det)
-    x_total, l_total, bridge = extract.solve(unit, msb, lsb)
+    on_x = (unit * side.l_total / det, unit * side.bridge / det)
+    on_l = (unit * side.bridge / det, unit * side.x_total / det)
+    return on_x, on_l
+
+
+def test_solve_recovers_a_known_array():
+    unit, side = known_side()
+    x_total, l_total, bridge = extract.solve(unit, *unit_plate_responses(unit, side))
     assert x_total == pytest.approx(side.x_total, rel=1e-9)
     assert l_total == pytest.approx(side.l_total, rel=1e-9)
     assert bridge == pytest.approx(side.bridge, rel=1e-9)
@@ -23,6 +32,85 @@ def test_solve_recovers_a_known_array():
 def test_solve_refuses_a_dead_node():
     with pytest.raises(ValueError):
         extract.solve(75e-15, (0.4, 0.0), (0.01, 0.4))
+
+
+def test_solve_refuses_swapped_responses():
+    unit, side = known_side()
+    on_x, on_l = unit_plate_responses(unit, side)
+    with pytest.raises(ValueError):
+        extract.solve(unit, on_x[::-1], on_l)
+
+
+def fake_array(unit, bank, load, l_other=4.2, x_other=2.4):
+    """Responses at every word of an array whose L load at each word is given."""
+    base = array.nominal_side(unit, 1.002 * unit, x_other * unit, l_other * unit)
+    responses = {}
+    for word in extract.READ_WORDS:
+        side = array.with_trim(base, np.array(bank), word, load)
+        on_x, on_l = unit_plate_responses(unit, side)
+        responses[word] = {"bp10": on_x, "bp11": on_l}
+    return responses
+
+
+def run_parameters(monkeypatch, tmp_path, responses):
+    monkeypatch.setattr(extract, "respond", lambda *arguments, **keywords: responses)
+    monkeypatch.setattr(extract, "leakage", lambda *arguments, **keywords: None)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("XC1 XP BP9 cap_cmim w=9u l=9u\n")
+    return extract.parameters(tmp_path, header, netlist, "typ")
+
+
+def test_each_bank_bit_and_the_load_on_l_are_read_at_their_own_words(monkeypatch, tmp_path):
+    print("bank of weights 0.26, 0.51, 1, 1.95 and 3.85 with a load on L that does not add up")
+    unit = extract.unit_capacitance("typ", 9.0)
+    bank = tuple(4.76e-15 * weight for weight in (0.256, 0.508, 1.0, 1.952, 3.847))
+    load = tuple(2.2e-15 * bin(word).count("1") - 0.3e-15 * max(bin(word).count("1") - 1, 0) for word in range(32))
+    parameters = run_parameters(monkeypatch, tmp_path, fake_array(unit, bank, load))
+    assert parameters.bank == pytest.approx(bank, rel=1e-6)
+    assert parameters.bank_load == pytest.approx(load, abs=1e-21)
+    assert parameters.bridge == pytest.approx(1.002 * unit, rel=1e-9)
+    assert parameters.l_other == pytest.approx(4.2 * unit, rel=1e-9)
+    assert parameters.x_other == pytest.approx(2.4 * unit, rel=1e-9)
+
+
+def test_a_bridge_that_does_not_add_up_fails(monkeypatch, tmp_path):
+    unit = extract.unit_capacitance("typ", 9.0)
+    bank = tuple(1.16e-15 * 2 ** bit for bit in range(5))
+    responses = fake_array(unit, bank, None)
+    broken = fake_array(unit, tuple(value * 1.05 for value in bank), None)
+    responses[31] = broken[31]
+    with pytest.raises(ValueError, match="word 31"):
+        run_parameters(monkeypatch, tmp_path, responses)
+
+
+def test_deck_drives_only_the_single_node_plates():
+    text = extract.deck("header.spice", "cells.spice", 1.2)
+    driven = {line.split()[1] for line in text.splitlines() if line.startswith("alter v") and line.endswith("= 1")}
+    assert driven == {"vbp10", "vbp11"}
+    assert text.count("\nac lin") == 2 * len(extract.READ_WORDS)
+    assert sum(line.startswith("L") and line.endswith(" vcm 1e+09") for line in text.splitlines()) == 4
+    assert "alter vt4 dc = 1.2" in text and "alter vt4 dc = 0" in text
+
+
+def test_corner_header_moves_to_the_trim_conditions(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow_cold\n.lib models mos_ss\n.temp -40\n.param vdd=1.08\n.param vref=0.9\n")
+    moved = extract.trim_header(header, tmp_path)
+    assert extract.header_values(moved) == {"vdd": 1.2, "temp": 27.0}
+    assert ".lib models mos_ss" in moved.read_text() and ".param vref=0.9" in moved.read_text()
+    header.write_text("* typ\n.temp 27\n.param vdd=1.2\n")
+    assert extract.trim_header(header, tmp_path) is None
+
+
+@pytest.mark.parametrize("text", ["* no temperature\n.param vdd=1.2\n", ".temp 27\n.temp 85\n.param vdd=1.2\n",
+                                  ".temp hot\n.param vdd=1.2\n"])
+def test_unclear_header_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(ValueError):
+        extract.trim_header(header, tmp_path)
 
 
 def test_unit_follows_the_cap_corner():

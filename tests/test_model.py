@@ -209,3 +209,55 @@ def test_convert_model_codes_keep_the_leakage(monkeypatch, lsb_count):
     assert np.median(moved) == pytest.approx(lsb_count, abs=1)
     if not lsb_count:
         assert word == 16
+
+
+def test_deviations_keep_the_order_of_the_seed():
+    normals = np.random.default_rng(7).standard_normal(31 + 31 + 5 + 3)
+    drawn = draws.deviation(np.random.default_rng(7))
+    assert drawn.msb == pytest.approx([normals[0], normals[1:3].sum(), normals[3:7].sum(), normals[7:15].sum(),
+                                       normals[15:31].sum()])
+    assert drawn.lsb[4] == pytest.approx(normals[46:62].sum())
+    assert drawn.bank == pytest.approx(normals[62:67])
+    assert (drawn.sample, drawn.term, drawn.bridge) == pytest.approx(normals[67:70])
+
+
+def test_load_on_l_follows_the_word():
+    side = ideal_side()
+    load = tuple(1e-15 * word for word in range(32))
+    bank = np.full(5, 1e-15)
+    assert array.with_trim(side, bank, 21, load).l_other == pytest.approx(side.l_other + 21e-15)
+    assert array.with_trim(side, bank, 21).l_other == side.l_other
+
+
+def test_word_is_chosen_at_the_trim_conditions():
+    print("trim conditions with a bridge two bank steps larger than the corner's")
+    corner = draws.default_parameters()
+    at_trim = replace(corner, bridge=corner.bridge + 2 * corner.bank[0])
+    (positive, _), word, error_at = draws.trimmed_pair(replace(corner, at_trim=at_trim))
+    assert word == 14
+    # The arrays and the error are the corner's: two steps short of its own word 16, about +0.5 LSB.
+    assert positive.bridge == pytest.approx(corner.bridge + sum(corner.bank[1:4]))
+    assert 0.4 < error_at(word) < 0.6
+    _, swapped_word, swapped_error = draws.trimmed_pair(replace(at_trim, at_trim=corner))
+    assert swapped_word == 16
+    assert -0.6 < swapped_error(16) < -0.4
+
+
+def test_trim_conditions_equal_to_the_corner_change_no_draw():
+    print("three draws with and without a copy of the corner as the trim conditions")
+    corner = draws.default_parameters()
+    alone = draws.run(corner, 3, 7)
+    copied = draws.run(replace(corner, at_trim=corner), 3, 7)
+    assert copied == alone
+
+
+def test_each_draw_shares_its_deviations_between_corner_and_trim():
+    print("one draw whose trim conditions differ from the corner by the leakage alone")
+    corner = draws.default_parameters()
+    rng_alone, rng_shared = np.random.default_rng(11), np.random.default_rng(11)
+    (positive, negative), _, _ = draws.trimmed_pair(corner, rng_alone, word=16)
+    at_trim = replace(corner, leak=constant_leak(0.0))
+    (shared_p, shared_n), _, _ = draws.trimmed_pair(replace(corner, at_trim=at_trim), rng_shared, word=16)
+    for shared, alone in ((shared_p, positive), (shared_n, negative)):
+        assert np.array_equal(np.concatenate(shared.response()), np.concatenate(alone.response()))
+    assert rng_alone.standard_normal() == rng_shared.standard_normal()

@@ -20,6 +20,13 @@ def leaky_parameters():
                                "leak": Leak(volts, tuple(np.linspace(-1e-11, 4e-11, 37)), tuple(np.zeros(37)))})
 
 
+def trimmed_parameters():
+    """Leaky parameters with a load table and a set of their own for the trim conditions."""
+    corner = draws.Parameters(**{**leaky_parameters().__dict__, "bank_load": tuple(1e-16 * word for word in range(32))})
+    at_trim = draws.Parameters(**{**corner.__dict__, "bridge": corner.bridge * 1.01, "noise": 0.0})
+    return draws.Parameters(**{**corner.__dict__, "at_trim": at_trim})
+
+
 def dacstatic_log(path, corner_line, word=16, search=True):
     lines = ["corner slow_cold: search at 1.2 V and 27 C, figures at 1.08 V and -40 C", "running dacstatic.sp"]
     if search:
@@ -53,7 +60,7 @@ def test_missing_figure_or_log_fails(tmp_path):
 
 # model parameters
 
-@pytest.mark.parametrize("parameters", [draws.default_parameters(), leaky_parameters()])
+@pytest.mark.parametrize("parameters", [draws.default_parameters(), leaky_parameters(), trimmed_parameters()])
 def test_parameters_round_trip_exactly(tmp_path, parameters):
     bench.write_parameters(parameters, tmp_path / "model_parameters.json")
     loaded, count, seed, _ = plots.load_parameters(tmp_path / "model_parameters.json")
@@ -67,10 +74,13 @@ def test_parameters_round_trip_exactly(tmp_path, parameters):
     lambda record: record["parameters"].update(unit=-1e-13),
     lambda record: record["parameters"].update(leak={"volts": [0.0, 0.9], "x_amps": [1e-12]}),
     lambda record: record.pop("seed"),
+    lambda record: record["parameters"].update(bank_load=[0.0] * 31),
+    lambda record: record["parameters"]["at_trim"].pop("bank_load"),
+    lambda record: record["parameters"]["at_trim"].update(bridge="none"),
 ])
 def test_garbled_parameters_fail(tmp_path, change):
     path = tmp_path / "model_parameters.json"
-    bench.write_parameters(leaky_parameters(), path)
+    bench.write_parameters(trimmed_parameters(), path)
     record = json.loads(path.read_text())
     change(record)
     path.write_text(json.dumps(record))

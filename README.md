@@ -90,7 +90,7 @@ One LSB is 2 VREF / 1024 = 1.758 mV.
 
 ## Trim
 
-The trim word is found once for each part at 1.2 V and 27 C, and held over supply and temperature. The production procedure reads only output codes. It measures the widths of the codes around all 31 sub-array boundaries, takes the mean over the boundaries of width(32k - 1) divided by the mean width of codes 32k - 2, 32k and 32k + 1, less one, and searches the word by secant steps from 16 in at most eight such reads. Averaging over 31 boundaries keeps a single wide MSB step (such as 511 to 512) from pulling the word away from the best mean boundary error. The model trims each of its mismatch draws this way. The transistor benches use the static search on V(0), V(31) and V(992) of the DAC, and convert prints both words.
+The trim word is found once for each part at 1.2 V and 27 C, and held over supply and temperature. The production procedure reads only output codes. It measures the widths of the codes around all 31 sub-array boundaries, takes the mean over the boundaries of width(32k - 1) divided by the mean width of codes 32k - 2, 32k and 32k + 1, less one, and searches the word by secant steps from 16 in at most eight such reads. Averaging over 31 boundaries keeps a single wide MSB step (such as 511 to 512) from pulling the word away from the best mean boundary error. The model trims each of its mismatch draws this way, on its array read at the corner's process with 1.2 V and 27 C, and then judges DNL, INL and SNDR on the same draw with the array read at the corner. The transistor benches use the static search on V(0), V(31) and V(992) of the DAC, and convert prints both words.
 
 ## Capacitor core
 
