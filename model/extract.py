@@ -94,7 +94,8 @@ def respond(folder, header, netlist, vdd, tag=""):
     found = {(node, int(word), plate): float(value) for node, word, plate, value
              in re.findall(r"(?m)^([xl])_(\d+)_(bp\d+)\s*=\s*(\S+)\s*$", done.stdout)}
     wanted = [(node, word, plate) for node in "xl" for word in READ_WORDS for plate in PLATES]
-    if done.returncode or re.search(r"(?m)^(Error|ERROR)", done.stdout) or sorted(found) != sorted(wanted):
+    failed = re.search(r"(?m)^(Error|ERROR)|stepping failed", done.stdout)
+    if done.returncode or failed or sorted(found) != sorted(wanted):
         raise RuntimeError(f"array AC run failed: {path}\n{done.stdout[-1500:]}")
     return {word: {plate: (found["x", word, plate], found["l", word, plate]) for plate in PLATES} for word in READ_WORDS}
 

@@ -1,5 +1,7 @@
 """Array parameters from AC responses."""
 
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -133,3 +135,23 @@ def test_unit_side_refuses_an_unclear_netlist(tmp_path, body):
     netlist.write_text(body)
     with pytest.raises(ValueError):
         extract.unit_side_um(netlist)
+
+
+def printed_responses(extra=""):
+    values = {("x", "bp10"): 0.03, ("l", "bp10"): 0.001, ("x", "bp11"): 0.001, ("l", "bp11"): 0.028}
+    lines = [extra] + [f"{node}_{word}_{plate} = {value}" for word in extract.READ_WORDS
+                       for (node, plate), value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("stdout, fails", [(printed_responses(), False),
+                                           (printed_responses("Warning: source stepping failed"), True),
+                                           (printed_responses().replace("l_31_bp11 = 0.028\n", ""), True)])
+def test_response_run_fails_on_a_failed_operating_point_or_a_missing_value(monkeypatch, tmp_path, stdout, fails):
+    done = subprocess.CompletedProcess([], 0, stdout=stdout, stderr="")
+    monkeypatch.setattr(extract.subprocess, "run", lambda *arguments, **keywords: done)
+    if fails:
+        with pytest.raises(RuntimeError):
+            extract.respond(tmp_path, "header.spice", "cells.spice", 1.2)
+    else:
+        assert extract.respond(tmp_path, "header.spice", "cells.spice", 1.2)[31]["bp11"] == (0.001, 0.028)
