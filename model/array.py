@@ -1,6 +1,7 @@
 """Charge model of the split capacitor array."""
 
 from dataclasses import dataclass, replace
+from functools import cached_property
 
 import numpy as np
 
@@ -33,29 +34,37 @@ class Side:
     x_other: float
     l_other: float
 
-    @property
+    # Cache the sums and responses, since the conversions of one draw read them thousands of times.
+    @cached_property
     def x_total(self):
-        return self.msb.sum() + self.sample + self.bridge + self.x_other
+        return float(self.msb.sum() + self.sample + self.bridge + self.x_other)
 
-    @property
+    @cached_property
     def l_total(self):
-        return self.lsb.sum() + self.term + self.bridge + self.l_other
+        return float(self.lsb.sum() + self.term + self.bridge + self.l_other)
 
-    @property
+    @cached_property
     def det(self):
         return self.x_total * self.l_total - self.bridge ** 2
 
+    @cached_property
+    def _responses(self):
+        plates_x, plates_l = np.append(self.msb, self.sample), np.append(self.lsb, self.term)
+        return ((plates_x * self.l_total / self.det, plates_l * self.bridge / self.det),
+                (plates_x * self.bridge / self.det, plates_l * self.x_total / self.det))
+
     def response(self):
         """dV(X)/dV for each plate: MSB bits, sampling unit, LSB bits, termination."""
-        on_x = np.append(self.msb, self.sample) * self.l_total / self.det
-        on_l = np.append(self.lsb, self.term) * self.bridge / self.det
-        return on_x, on_l
+        return tuple(values.copy() for values in self._responses[0])
 
     def response_l(self):
         """dV(L)/dV for the same plates."""
-        on_x = np.append(self.msb, self.sample) * self.bridge / self.det
-        on_l = np.append(self.lsb, self.term) * self.x_total / self.det
-        return on_x, on_l
+        return tuple(values.copy() for values in self._responses[1])
+
+    def bit_response(self):
+        """dV(X)/dV and dV(L)/dV for the plates of bits 0 to 9."""
+        (x_from_x, x_from_l), (l_from_x, l_from_l) = self._responses
+        return np.concatenate([x_from_l[:5], x_from_x[:5]]), np.concatenate([l_from_l[:5], l_from_x[:5]])
 
     def charge_shift(self, lost_x, lost_l):
         """Change of V(X) and V(L) when charge lost_x and lost_l has left X and L."""
@@ -79,8 +88,15 @@ class Leak:
             if np.shape(amps) != volts.shape or not np.all(np.isfinite(amps)):
                 raise ValueError("leakage needs one finite current for each voltage")
 
+    @cached_property
+    def _tables(self):
+        tables = (np.subtract(self.volts, VCM), self.x_amps, self.l_amps)
+        return tuple(np.asarray(values, float) for values in tables)
+
     def currents(self, vx, vl):
-        return np.interp(vx, self.volts, self.x_amps), np.interp(vl, self.volts, self.l_amps)
+        """Currents out of X and L at V(X) - VCM and V(L) - VCM."""
+        volts, x_amps, l_amps = self._tables
+        return np.interp(vx, volts, x_amps), np.interp(vl, volts, l_amps)
 
 
 def nominal_side(unit, bridge, x_other, l_other):
@@ -101,54 +117,103 @@ def plate_steps(vin, codes, term_after):
     return on_x, on_l
 
 
-def top_voltage(side, vin, codes, term_after):
-    """V(X) - VCM after sampling vin and applying codes (offset binary, plate at VREF for a 1)."""
+def node_voltages(side, vin, codes, term_after):
+    """V(X) - VCM and V(L) - VCM after sampling vin and applying codes (offset binary, plate at VREF for a 1)."""
     steps_x, steps_l = plate_steps(vin, codes, term_after)
-    on_x, on_l = side.response()
-    return steps_x @ on_x + steps_l @ on_l
+    (x_from_x, x_from_l), (l_from_x, l_from_l) = side.response(), side.response_l()
+    return steps_x @ x_from_x + steps_l @ x_from_l, steps_x @ l_from_x + steps_l @ l_from_l
 
 
-def node_voltages(side, vin, codes, term_after, lost_x=0.0, lost_l=0.0, responses=None):
-    """V(X) - VCM and V(L) - VCM, with charge lost_x and lost_l gone from X and L."""
-    steps_x, steps_l = plate_steps(vin, codes, term_after)
-    (x_from_x, x_from_l), (l_from_x, l_from_l) = responses or (side.response(), side.response_l())
-    shift_x, shift_l = side.charge_shift(lost_x, lost_l)
-    return (steps_x @ x_from_x + steps_l @ x_from_l + shift_x,
-            steps_x @ l_from_x + steps_l @ l_from_l + shift_l)
+class Converter:
+    """SAR conversions on fixed array pairs, with the quantities of each pair worked out once.
+
+    positive and negative are the sides of one array pair, or lists of pairs, one pair for each
+    row along the first axis of the inputs. With leak (one Leak for both sides, or a pair for P
+    and N), X and L lose charge through their off switches from the first trial on. Each trial
+    holds for one clock period and is decided half a period after it is applied.
+    """
+
+    def __init__(self, positive, negative, leak=None):
+        grouped = isinstance(positive, (list, tuple))
+        if grouped and (len(positive) != len(negative) or not positive):
+            raise ValueError("the P and N lists need one side for each array pair")
+        self.pairs = list(zip(positive, negative)) if grouped else [(positive, negative)]
+        self.leaks = (leak, leak) if leak is None or isinstance(leak, Leak) else tuple(leak)
+        by_side = list(zip(*self.pairs))
+
+        # Node voltages are affine in the input, so those at 0 and 1 V give every start of a conversion
+        starts = [[node_voltages(side, np.array([0.0, 1.0]), np.full(2, code), term_after) for side in sides]
+                  for sides, code, term_after in zip(by_side, (0, CODES - 1), (0.0, VREF))]
+        self.base = np.array([[[node[0] for node in start] for start in row] for row in starts])
+        self.gain = np.array([[[node[1] - node[0] for node in start] for start in row] for row in starts])
+
+        # Trial swings of X and L, as the P plate of a bit rises by VREF and its N plate falls by VREF
+        self.swings = np.array([[[sign * VREF * values for values in side.bit_response()] for side in sides]
+                                for sides, sign in zip(by_side, (1, -1))])
+
+        # Shift of X and L by one period of a unit current out of X or out of L
+        self.shifts = np.array([[[side.charge_shift(PERIOD, 0.0), side.charge_shift(0.0, PERIOD)] for side in sides]
+                                for sides in by_side])
+
+    def __call__(self, vin_p, vin_n, noise=0.0, offset=0.0, rng=None):
+        """Codes of the inputs (offset binary). noise and offset are in volts at the comparator."""
+        vin_p, vin_n = np.broadcast_arrays(np.asarray(vin_p, float), np.asarray(vin_n, float))
+        shape = vin_p.shape
+        if len(self.pairs) > 1 and (not shape or shape[0] != len(self.pairs)):
+            raise ValueError(f"{len(self.pairs)} array pairs need as many rows of inputs, not {shape}")
+        count = vin_p.size // len(self.pairs)
+
+        def spread(values):
+            """Values of each side and pair (sides, pairs, ...) repeated over the inputs of each pair."""
+            return np.repeat(np.moveaxis(values, 1, -1), count, axis=-1)
+
+        # Every input advances bit by bit together, with the P side in row 0 and the N side in row 1
+        vin = np.stack([vin_p.ravel(), vin_n.ravel()])
+        base, gain = spread(self.base), spread(self.gain)
+        vx, vl = base[:, 0] + gain[:, 0] * vin, base[:, 1] + gain[:, 1] * vin
+        swings = np.moveaxis(spread(self.swings), 1, 0)
+        swing_x, swing_l = (np.ascontiguousarray(np.moveaxis(values, 0, 1)) for values in swings)
+        (x_by_x, l_by_x), (x_by_l, l_by_l) = np.moveaxis(spread(self.shifts), 0, 2)
+
+        leaks = self.leaks
+        leaky = any(one is not None for one in leaks)
+        amps_x, amps_l = np.zeros(vx.shape), np.zeros(vx.shape)
+        code = np.zeros(vin_p.size, dtype=int)
+        for bit in range(BITS - 1, -1, -1):
+            trial = code | (1 << bit)
+            trial_x, trial_l = vx + swing_x[bit], vl + swing_l[bit]
+            top = trial_x
+
+            # Drain X and L at their present voltages, and decide half a period later
+            if leaky:
+                if leaks[0] is leaks[1]:
+                    amps_x, amps_l = leaks[0].currents(trial_x, trial_l)
+                else:
+                    for row, one in enumerate(leaks):
+                        if one is not None:
+                            amps_x[row], amps_l[row] = one.currents(trial_x[row], trial_l[row])
+                period_x = x_by_x * amps_x + x_by_l * amps_l
+                period_l = l_by_x * amps_x + l_by_l * amps_l
+                top = trial_x + period_x / 2
+
+            difference = top[0] - top[1]
+            if offset:
+                difference += offset
+            if noise and rng is not None:
+                difference += rng.normal(0.0, noise, shape).ravel()
+            kept = ~(difference > 0)
+            np.copyto(code, trial, where=kept)
+            np.copyto(vx, trial_x, where=kept)
+            np.copyto(vl, trial_l, where=kept)
+            if leaky:
+                vx += period_x
+                vl += period_l
+        return code.reshape(shape)
 
 
 def convert(positive, negative, vin_p, vin_n, noise=0.0, offset=0.0, rng=None, leak=None):
-    """SAR conversion of arrays of inputs. noise and offset are in volts at the comparator.
-
-    With leak (one Leak for both sides, or a pair for P and N), X and L lose charge through their
-    off switches from the first trial on. Each trial holds for one clock period and is decided half
-    a period after it is applied.
-    """
-    leaks = {"p": leak, "n": leak} if leak is None or isinstance(leak, Leak) else dict(zip("pn", leak))
-    vin_p, vin_n = np.broadcast_arrays(np.asarray(vin_p, float), np.asarray(vin_n, float))
-    sides = {"p": positive, "n": negative}
-    responses = {name: (side.response(), side.response_l()) for name, side in sides.items()}
-    code = np.zeros(vin_p.shape, dtype=int)
-    lost = {name: (0.0, 0.0) for name in sides}
-    for bit in range(BITS - 1, -1, -1):
-        trial = code | (1 << bit)
-        arms = {"p": (vin_p, trial, 0.0), "n": (vin_n, (CODES - 1) ^ trial, VREF)}
-        top, drain = {}, {}
-        for name, (vin, codes, term_after) in arms.items():
-            side = sides[name]
-            if leaks[name] is None:
-                top[name] = top_voltage(side, vin, codes, term_after)
-                continue
-            vx, vl = node_voltages(side, vin, codes, term_after, *lost[name], responses=responses[name])
-            drain[name] = leaks[name].currents(VCM + vx, VCM + vl)
-            top[name] = vx + side.charge_shift(*(current * PERIOD / 2 for current in drain[name]))[0]
-        difference = top["p"] - top["n"] + offset
-        if noise and rng is not None:
-            difference = difference + rng.normal(0.0, noise, vin_p.shape)
-        code = np.where(difference > 0, code, trial)
-        for name, currents in drain.items():
-            lost[name] = tuple(charge + current * PERIOD for charge, current in zip(lost[name], currents))
-    return code
+    """SAR conversion of arrays of inputs on one array pair, or on a list of pairs (see Converter)."""
+    return Converter(positive, negative, leak)(vin_p, vin_n, noise, offset, rng)
 
 
 def ideal_code(vd):

@@ -93,14 +93,36 @@ def trimmed_pair(parameters, rng=None, word=None):
         (positive, bank_p), (negative, bank_n) = (side(at, one) for one in drawn)
         return with_trim(positive, bank_p, chosen, at.bank_load), with_trim(negative, bank_n, chosen, at.bank_load)
 
-    def error(chosen, at):
-        arrays = pair(chosen, at)
-        levels = trim.levels_of(lambda wanted: linearity.transitions(*arrays, wanted, leak=at.leak), trim.codes_read())
-        return trim.boundary_error(levels)
+    def errors(chosen, at):
+        """Boundary error of each word chosen, or the error that stops its reading, from one batch of reads."""
+        arrays = [pair(one, at) for one in chosen]
+        codes = trim.codes_read()
+        levels = linearity.transitions([positive for positive, _ in arrays], [negative for _, negative in arrays],
+                                       np.tile(codes, (len(chosen), 1)), leak=at.leak)
+        found = {}
+        for one, row in zip(chosen, levels):
+            try:
+                found[one] = trim.boundary_error(dict(zip(codes.tolist(), row)))
+            except ValueError as error:
+                found[one] = error
+        return found
+
+    def reader(at):
+        found = {}
+
+        def error_at(chosen):
+            # Read the untried neighbours along, since the search mostly asks for them next
+            if chosen not in found:
+                found.update(errors([one for one in (chosen, chosen - 1, chosen + 1)
+                                     if one == chosen or (0 <= one < trim.WORDS and one not in found)], at))
+            if isinstance(found[chosen], ValueError):
+                raise found[chosen]
+            return found[chosen]
+        return error_at
 
     if word is None:
-        word, _ = trim.search(lambda chosen: error(chosen, parameters.for_trim))
-    return pair(word, parameters), word, lambda chosen: error(chosen, parameters)
+        word, _ = trim.search(reader(parameters.for_trim))
+    return pair(word, parameters), word, reader(parameters)
 
 
 def gain(array):
@@ -120,11 +142,14 @@ def each_draw(parameters, draws, seed):
     """Trimmed arrays one draw at a time, with the word chosen, the DNL and INL and the sine codes."""
     rng = np.random.default_rng(seed)
     for index in range(draws):
-        (positive, negative), word, error_at = trimmed_pair(parameters, rng)
+        (positive, negative), word, _ = trimmed_pair(parameters, rng)
         levels = linearity.transitions(positive, negative, np.arange(1, CODES), leak=parameters.leak)
         dnl, inl = linearity.dnl_inl(levels)
         codes, cycles, samples = sine_codes(positive, negative, parameters.noise, rng, leak=parameters.leak)
-        yield {"index": index, "word": word, "error": error_at(word), "dnl": dnl, "inl": inl, "codes": codes,
+
+        # Read the boundary error from the levels at hand, as error_at(word) would find them again
+        error = trim.boundary_error(dict(zip(range(1, CODES), levels)))
+        yield {"index": index, "word": word, "error": error, "dnl": dnl, "inl": inl, "codes": codes,
                "cycles": cycles, "samples": samples, "sndr": linearity.sndr_db(codes, cycles, samples)}
 
 

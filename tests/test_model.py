@@ -261,3 +261,103 @@ def test_each_draw_shares_its_deviations_between_corner_and_trim():
     for shared, alone in ((shared_p, positive), (shared_n, negative)):
         assert np.array_equal(np.concatenate(shared.response()), np.concatenate(alone.response()))
     assert rng_alone.standard_normal() == rng_shared.standard_normal()
+
+
+def reference_code(positive, negative, vd, leak=None):
+    """One conversion, trial by trial, from the node voltages of each code tried."""
+    code, lost = 0, {"p": (0.0, 0.0), "n": (0.0, 0.0)}
+    for bit in range(array.BITS - 1, -1, -1):
+        trial = code | 1 << bit
+        top = {}
+        for name, side, vin, codes, term_after in (("p", positive, 0.45 + vd / 2, trial, 0.0),
+                                                   ("n", negative, 0.45 - vd / 2, 1023 ^ trial, array.VREF)):
+            vx, vl = array.node_voltages(side, np.array([vin]), np.array([codes]), term_after)
+            shift_x, shift_l = side.charge_shift(*lost[name])
+            amps = leak.currents(vx[0] + shift_x, vl[0] + shift_l) if leak else (0.0, 0.0)
+            top[name] = vx[0] + shift_x + side.charge_shift(*(current * array.PERIOD / 2 for current in amps))[0]
+            lost[name] = tuple(charge + current * array.PERIOD for charge, current in zip(lost[name], amps))
+        if top["p"] - top["n"] <= 0:
+            code = trial
+    return code
+
+
+def sloped_leak(side, lsb_count):
+    """Leak from X and L that rises with the node voltage, worth about lsb_count LSB near VCM."""
+    current = leak_for_lsb(side, lsb_count)
+    volts = tuple(np.linspace(0.0, 0.9, 10))
+    x_amps = tuple(current * (0.5 + volt) for volt in volts)
+    return array.Leak(volts, x_amps, tuple(20 * current * volt for volt in volts))
+
+
+def mismatched_pair(seed):
+    drawn = np.random.default_rng(seed)
+    parameters = draws.default_parameters()
+    (positive, bank_p), (negative, bank_n) = (draws.side(parameters, draws.deviation(drawn)) for _ in range(2))
+    return array.with_trim(positive, bank_p, 16), array.with_trim(negative, bank_n, 16)
+
+
+@pytest.mark.parametrize("lsb_count", [0.0, 3.0])
+def test_vectorised_conversion_matches_one_input_at_a_time(lsb_count):
+    print(f"40 inputs converted together and one at a time, leak worth {lsb_count:g} LSB")
+    positive, negative = mismatched_pair(5)
+    leak = sloped_leak(positive, lsb_count) if lsb_count else None
+    vd = (np.random.default_rng(9).uniform(1, 1022, 40) - 511.5) * array.LSB
+    codes = array.convert(positive, negative, 0.45 + vd / 2, 0.45 - vd / 2, leak=leak)
+    expected = [reference_code(positive, negative, value, leak) for value in vd]
+    assert codes.tolist() == expected
+    assert len(set(expected)) > 30
+    if lsb_count:
+        assert np.any(codes != array.convert(positive, negative, 0.45 + vd / 2, 0.45 - vd / 2))
+
+
+def test_pairs_converted_together_match_each_pair_alone():
+    print("two array pairs in one conversion call, in both orders")
+    pairs = [mismatched_pair(5), mismatched_pair(6)]
+    leak = sloped_leak(pairs[0][0], 3.0)
+    vd = (np.random.default_rng(4).uniform(1, 1022, (2, 30)) - 511.5) * array.LSB
+    for order in ([0, 1], [1, 0]):
+        together = array.convert([pairs[index][0] for index in order], [pairs[index][1] for index in order],
+                                 0.45 + vd / 2, 0.45 - vd / 2, leak=leak)
+        for row, index in enumerate(order):
+            alone = array.convert(*pairs[index], 0.45 + vd[row] / 2, 0.45 - vd[row] / 2, leak=leak)
+            assert np.array_equal(together[row], alone)
+    assert not np.array_equal(together[0], together[1])
+
+
+def test_lookahead_and_grouping_keep_the_bisection():
+    print("transitions of a leaky pair one step at a time, three steps ahead and alongside another pair")
+    pairs = [mismatched_pair(5), mismatched_pair(6)]
+    leak = sloped_leak(pairs[0][0], 3.0)
+    codes = trim.codes_read()[:40]
+    single = linearity.transitions(*pairs[0], codes, leak=leak, lookahead=1)
+    assert np.array_equal(linearity.transitions(*pairs[0], codes, leak=leak, lookahead=3), single)
+    grouped = linearity.transitions([pair[0] for pair in pairs], [pair[1] for pair in pairs], np.tile(codes, (2, 1)),
+                                    leak=leak)
+    assert np.array_equal(grouped[0], single)
+    assert np.array_equal(grouped[1], linearity.transitions(*pairs[1], codes, leak=leak, lookahead=1))
+    assert np.all(np.diff(single) > 0)
+
+
+def test_conversion_refuses_unmatched_pairs_or_inputs():
+    pairs = [mismatched_pair(5), mismatched_pair(6)]
+    with pytest.raises(ValueError):
+        array.convert([pairs[0][0], pairs[1][0]], [pairs[0][1]], np.full((2, 3), 0.45), np.full((2, 3), 0.45))
+    with pytest.raises(ValueError):
+        array.convert([pair[0] for pair in pairs], [pair[1] for pair in pairs], np.full((3, 4), 0.45), 0.45)
+    with pytest.raises(ValueError):
+        array.convert([pair[0] for pair in pairs], [pair[1] for pair in pairs], 0.45, 0.45)
+    with pytest.raises(ValueError):
+        array.convert([], [], np.full(3, 0.45), 0.45)
+
+
+def test_trim_reads_along_neighbours_give_each_word_its_own_error():
+    print("boundary errors of words 15 to 17 read together and one by one")
+    corner = draws.default_parameters()
+    _, _, error_at = draws.trimmed_pair(corner, np.random.default_rng(3), word=16)
+    together = [error_at(word) for word in (16, 15, 17)]
+    for word, error in zip((16, 15, 17), together):
+        _, _, alone = draws.trimmed_pair(corner, np.random.default_rng(3), word=16)
+        assert alone(word) == error
+    # One bank step moves the error by about a quarter LSB, falling as the word rises.
+    assert together[1] > together[0] > together[2]
+    assert 0.15 < together[1] - together[0] < 0.4
