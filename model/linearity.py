@@ -14,10 +14,13 @@ def transitions(positive, negative, codes, offset=0.0, steps=40, leak=None, look
     bisection on every code at once is exact to 2 V / 2**steps. Leakage keeps it monotonic
     while its charge stays far below one LSB. Each conversion call takes the midpoints of
     lookahead bisection steps ahead, all of which the bisection might visit, and the walk
-    down them picks the same intervals as one step at a time.
+    down them picks the same intervals as one step at a time. positive and negative can be
+    lists of array pairs, with one row of codes for each pair.
     """
     codes = np.asarray(codes)
     groups = positive if isinstance(positive, (list, tuple)) else [positive]
+    if len(groups) > 1 and (codes.ndim != 2 or codes.shape[0] != len(groups)):
+        raise ValueError(f"{len(groups)} array pairs need one row of codes each, not {codes.shape}")
     if lookahead is None:
         # Look two steps ahead on a short list, where each conversion call costs more than its inputs
         lookahead = 2 if codes.size <= 256 * len(groups) else 1

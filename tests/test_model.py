@@ -348,6 +348,8 @@ def test_conversion_refuses_unmatched_pairs_or_inputs():
         array.convert([pair[0] for pair in pairs], [pair[1] for pair in pairs], 0.45, 0.45)
     with pytest.raises(ValueError):
         array.convert([], [], np.full(3, 0.45), 0.45)
+    with pytest.raises(ValueError):
+        linearity.transitions([pair[0] for pair in pairs], [pair[1] for pair in pairs], np.arange(1, 41).reshape(4, 10))
 
 
 def test_trim_reads_along_neighbours_give_each_word_its_own_error():
