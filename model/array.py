@@ -141,17 +141,17 @@ class Converter:
         self.leaks = (leak, leak) if leak is None or isinstance(leak, Leak) else tuple(leak)
         by_side = list(zip(*self.pairs))
 
-        # Node voltages are affine in the input, so those at 0 and 1 V give every start of a conversion
+        # Take every start of a conversion from the node voltages at 0 and 1 V, since they are affine in the input
         starts = [[node_voltages(side, np.array([0.0, 1.0]), np.full(2, code), term_after) for side in sides]
                   for sides, code, term_after in zip(by_side, (0, CODES - 1), (0.0, VREF))]
         self.base = np.array([[[node[0] for node in start] for start in row] for row in starts])
         self.gain = np.array([[[node[1] - node[0] for node in start] for start in row] for row in starts])
 
-        # Trial swings of X and L, as the P plate of a bit rises by VREF and its N plate falls by VREF
+        # Find the swings of X and L as the P plate of a bit rises by VREF and its N plate falls by VREF
         self.swings = np.array([[[sign * VREF * values for values in side.bit_response()] for side in sides]
                                 for sides, sign in zip(by_side, (1, -1))])
 
-        # Shift of X and L by one period of a unit current out of X or out of L
+        # Find the shifts of X and L by one period of a unit current out of X or out of L
         self.shifts = np.array([[[side.charge_shift(PERIOD, 0.0), side.charge_shift(0.0, PERIOD)] for side in sides]
                                 for sides in by_side])
 
@@ -167,7 +167,7 @@ class Converter:
             """Values of each side and pair (sides, pairs, ...) repeated over the inputs of each pair."""
             return np.repeat(np.moveaxis(values, 1, -1), count, axis=-1)
 
-        # Every input advances bit by bit together, with the P side in row 0 and the N side in row 1
+        # Advance every input bit by bit together, with the P side in row 0 and the N side in row 1
         vin = np.stack([vin_p.ravel(), vin_n.ravel()])
         base, gain = spread(self.base), spread(self.gain)
         vx, vl = base[:, 0] + gain[:, 0] * vin, base[:, 1] + gain[:, 1] * vin

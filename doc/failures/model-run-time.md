@@ -49,7 +49,8 @@ User and system time of the whole `signoff sim` run by `/usr/bin/time -v`, ngspi
 |---|---|---|---|
 | fast_hot | `signoff sim signoff/sar10.toml model --corner fast_hot --out build/signoff/model_fh_before` and `--out build/signoff/model_fh_after` | 144.0 s | 32.1 s |
 | typ | `signoff sim signoff/sar10.toml model --corner typ --out build/signoff/model_typ_after` | not run | 26.6 s |
+| fast_hot, repeated on the committed revision | `signoff sim signoff/sar10.toml model --corner fast_hot --out build/signoff/model_fh_final` | | 41.4 s |
 
-The 200 draws alone, rebuilt with `draws.each_draw` from the saved parameters and timed by getrusage, take 15.5 s at fast_hot and 13.0 s at typ. With the previous revision they took 144.1 s and 130.5 s, on a busier machine than the testbench run before the change. fast_hot reads the array twice, at the corner and at the trim conditions, so its ngspice share is the larger.
+The repeated fast_hot run printed the same log and figures and ran while the machine was busier, which shows how much the CPU time moves with the load. The 200 draws alone, rebuilt with `draws.each_draw` from the saved parameters and timed by getrusage, take 15.5 s at fast_hot and 13.0 s at typ. With the previous revision they took 144.1 s and 130.5 s, on a busier machine than the testbench run before the change. fast_hot reads the array twice, at the corner and at the trim conditions, so its ngspice share is the larger.
 
 The draws still take about half of a run, so the run stays above 20 CPU-seconds at fast_hot. Most of their time is the 1023-code bisection at the corner and the trim reads, 40 steps of 10 bits for every code, with the leakage interpolated at every bit. Running several draws in lockstep would save part of the remaining per-call overhead. Fewer bisection steps, or a direct solution for each code's threshold, would save more but would move the levels by up to one bisection step, so neither is used.
