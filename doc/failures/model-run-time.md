@@ -2,11 +2,11 @@
 
 ## What failed
 
-The model testbench runs at each of three corners and again at each corner under a planted fault, so six times in every sign-off, and the whole sign-off must fit in 120 CPU-minutes. One run took 144.0 CPU-seconds at fast_hot (141.0 s user and 3.0 s system, `/usr/bin/time -v signoff sim signoff/sar10.toml model --corner fast_hot --out build/signoff/model_fh_before`, model on the schematic's array). About 14 s of that is ngspice reading the array, and the rest is the Python of the 200 trimmed mismatch draws.
+The model testbench runs at each of three corners and again at each corner under a planted fault, so six times in every sign-off, and the whole sign-off must fit in 120 CPU-minutes. One run took 144.0 CPU-seconds at fast_hot (141.0 s user and 3.0 s system, `/usr/bin/time -v signoff sim signoff/sar10.toml model --corner fast_hot --out build/signoff/model_fh_before`, model on the schematic's array). Apart from the ngspice runs that read the array, the time went into the Python of the 200 trimmed mismatch draws.
 
 ## Cause
 
-Each draw bisects the transition levels five times, 40 conversion calls each: three or four trim reads of the 155 codes around the 31 sub-array boundaries at the trim conditions, one more at the corner for the draw's boundary error, and one of all 1023 codes for DNL and INL. A conversion call stepped through its 10 bits on each side with some 50 small numpy operations. At every step it rebuilt the plate steps of every input from the bits of its code and recomputed the sums, determinant and responses of both sides. The inputs of one call are few (155), so nearly all the time went into the overhead of these operations and not into arithmetic.
+Each draw bisected the transition levels five times, with 40 conversion calls each. Three were trim reads of the 155 codes around the 31 sub-array boundaries at the trim conditions (words 15, 16 and 17 in each of the first 30 draws at fast_hot), one more was at the corner for the draw's boundary error, and one covered all 1023 codes for DNL and INL. A conversion call stepped through its 10 bits on each side with some 50 small numpy operations. At every step it rebuilt the plate steps of every input from the bits of its code and recomputed the sums, determinant and responses of both sides. The inputs of one call are few (155), so most of the time went into the overhead of these operations and not into arithmetic.
 
 ## Fix
 
