@@ -51,7 +51,7 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
 
 flow:
-	FLOW_WORK=build bash flow/run.sh
+	FLOW_WORK=$(CURDIR)/build/flow bash flow/run.sh
 
 # tests and sign-off
 test: pytest signoff

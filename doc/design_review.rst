@@ -204,3 +204,58 @@ and no limit of the specification was eased.
        Yosys netlist and the routed netlist, checked that each gate enable comes from flip-flops only and
        moves between edges only as reset asserts, and found every enable pin timed for setup and hold at
        both corners, with the flow script failing on any negative slack.
+
+   * - R22
+     - major
+     - A review of the sign-off run of commit 66a88b0 found that the model_agreement row compared the
+       transistors with a model without leakage. A merge had taken the side of the convert testbench that
+       converts the model's DC inputs without the leakage of X and L, so the fix of R12 was no longer
+       exercised by the row that names it.
+     - The convert testbench converts the model's eight DC inputs with the corner's leakage again.
+     - pytest (tests/test_model.py): a constant leak of X worth 3 LSB moves the model's codes by 3 ± 1 LSB,
+       and with no leak the codes equal the inputs. The test fails with the argument removed. The
+       model_agreement row of convert at every corner.
+   * - R23
+     - major
+     - The production trim on the model chose word 15 at every corner, where the static search on the
+       extracted array chose 16, so the model placed the boundary error about 0.17 LSB away from the
+       transistors (word 16 at typ: -0.173 LSB on the model, +0.001 LSB on transistors). Three causes were
+       measured at typ. The array's AC runs left X and L floating, so their operating point failed and left
+       them near 0.05 V, and the bridge ratio came from BP9, which the extracted array also couples to LP by
+       0.19 fF (-0.103 LSB together). The bank was split binarily, while the drawn bits are 0.256, 0.508,
+       1, 1.952 and 3.847 of bit 2 (-0.059 LSB). Each set bit's switch and wiring adds 2.1 to 2.5 fF to L,
+       which the model left out (-0.018 LSB).
+     - X, L and the bridge are read from the sampling unit (on X alone) and the termination (on L alone) at
+       all 32 words in one ngspice run, with X and L held at VCM for the operating point. Each bank bit and
+       the load on L come from the array at every word, and a bridge that does not add up across the words
+       fails the run, as does an operating point that needs gmin or source stepping.
+     - pytest (tests/test_extract.py) on a known array, swapped, dead and non-additive responses and a
+       failed operating point. convert prints trim_word and model_trim_word at every corner. At each
+       corner's process with 1.2 V and 27 C, word 15 and 16 read +0.162 and +0.001 LSB on transistors and
+       +0.173 and +0.006 LSB on the model at typ, +0.137 and -0.032 against +0.141 and -0.028 at slow_cold,
+       and +0.210 and +0.044 against +0.213 and +0.047 at fast_hot.
+   * - R24
+     - major
+     - The model chose each draw's trim word on the array read at the corner's supply and temperature, while
+       the specification chooses the word once per process corner at 1.2 V and 27 C and holds it. The static
+       DAC testbench does so on transistors and leaves +0.087 LSB at fast_hot on the nominal array, which
+       the model's DNL never saw.
+     - At slow_cold and fast_hot the model bench reads the array a second time at the corner's process with
+       1.2 V and 27 C. Each draw's word is chosen on that reading with the draw's own unit and bank
+       deviations, and DNL, INL and SNDR are judged on the corner's reading. The order of the random draws
+       is unchanged. The worst DNL rose from 0.450, 0.465 and 0.459 LSB to 0.514, 0.545 and 0.490 LSB at
+       typ, slow_cold and fast_hot with R23 and R24 together (signoff sim, model, before and after), because
+       the worst draws now hold word 16, and at code 511 the MSB mismatch adds to the boundary error that
+       word leaves.
+     - pytest (tests/test_model.py) on a word that follows the trim-condition array in both orders, shared
+       deviations and an unchanged seed order. The model testbench at every corner (dnl, inl, sndr).
+   * - R25
+     - minor
+     - On a fresh clone with an empty HOME, `make convert` stopped at "layout of cdac: there is no file
+       build/layout/cdac.gds", because the target did not draw the core. `make hold` failed the same way, and
+       `make datasheet` needed a sign-off run that nothing made.
+     - `make convert` and `make hold` draw the core first, `make datasheet` makes a sign-off run of
+       signoff/sar10.toml when there is none, and the Makefile takes the usual PDK_ROOT and FLOW_HOME when
+       they are not set.
+     - `make hold` on a fresh clone with an empty HOME (0.204 LSB at fast_hot). The other targets of the
+       README were checked with `make -n` on the same clone.
