@@ -253,9 +253,12 @@ and no limit of the specification was eased.
      - minor
      - On a fresh clone with an empty HOME, `make convert` stopped at "layout of cdac: there is no file
        build/layout/cdac.gds", because the target did not draw the core. `make hold` failed the same way, and
-       `make datasheet` needed a sign-off run that nothing made.
+       `make datasheet` needed a sign-off run that nothing made. `make flow` gave the flow script build itself
+       as its work folder, which the script empties first, so it removed the Python packages, the core and
+       the controller, and then failed because the stock flow wrote its results under build/build.
      - `make convert` and `make hold` draw the core first, `make datasheet` makes a sign-off run of
-       signoff/sar10.toml when there is none, and the Makefile takes the usual PDK_ROOT and FLOW_HOME when
-       they are not set.
-     - `make hold` on a fresh clone with an empty HOME (0.204 LSB at fast_hot). The other targets of the
-       README were checked with `make -n` on the same clone.
+       signoff/sar10.toml when there is none, `make flow` works in build/flow, and the Makefile takes the
+       usual PDK_ROOT and FLOW_HOME when they are not set.
+     - `make hold` (0.204 LSB at fast_hot), `make synth`, `make layout-png` and `make flow` (slack 0.286 and
+       0.118 ns) run on a fresh clone with an empty HOME. `make convert`, `make tables`, `make datasheet` and
+       `make test` were checked there with `make -n` only, and `make test` runs in every CI run.
