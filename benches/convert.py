@@ -37,15 +37,25 @@ FIRST_INPUT = 1e-6
 # Release RST_N after the first rising clock edge, which the controller needs to leave its
 # unknown state, so that the first track cycle starts at FIRST_TRACK.
 RESET_RELEASE = 0.6e-6
-# The print step is also the largest time step. It only bounds the quiet hold phases, since
-# the steps around every clock edge are far shorter.
+# The print step is also the largest time step. It only bounds the quiet hold phases, since the steps
+# around every clock edge are far shorter. A larger step in the hold of SETTLE, with a 1 us bound over
+# the whole run, or with 50 ns breakpoints once the clock runs, stopped on "Timestep too small" at a
+# rising clock edge at slow_cold (codes 700 and 511).
 STEP = 50e-9
-# Hold the step to FINE_STEP for FINE_WINDOW after each falling clock edge, while the comparator
-# integrates and regenerates. With 50 ns steps there, the comparator alone decided inputs of a few
-# mV wrongly, and the DAC voltage at the decision instants does not show such an error. A 200 ps
-# step resolved 0.25 mV at every corner, 1 ns did not.
+# Hold the step to FINE_STEP for FINE_WINDOW after each falling clock edge at which the comparator
+# decides, while it integrates and regenerates. With 50 ns steps there, the comparator alone decided
+# inputs of a few mV wrongly, and the DAC voltage at the decision instants does not show such an error.
+# A 200 ps step resolved 0.25 mV at every corner, 1 ns did not. CMP_EN holds the comparator in reset
+# at the other falling edges (the pulse before the hold, the two edges of the reset release and the
+# two track cycles of each conversion), so they take no decision and are not guarded. At slow_cold,
+# where the comparator is slowest, its latch nodes were VDD / 2 apart at most 26.4 ns after the clock
+# edge started, and OUT settled by 26.8 ns, in all 80 decisions of the eight inputs. A 30 ns window
+# converted every input at typ and fast_hot but stopped on "Timestep too small" at a rising clock edge
+# at slow_cold (codes 1003 and 20), which depends on the sequence of steps, so the window stays at 35 ns.
 FINE_STEP = 200e-12
 FINE_WINDOW = 35e-9
+TRACK_CYCLES = 2
+BITS = CYCLES - TRACK_CYCLES
 # Save these only in the first run, for the waveform plot.
 WAVES = ["v(clk)", "v(xdut.trk_top)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.lp)", "v(xdut.ln)"]
 
@@ -105,85 +115,122 @@ def clock(stop, edge=5e-9):
     return "pwl(" + " ".join(points) + ")"
 
 
-def fine_steps(stop):
-    """PWL text for a bench source whose corners force time points every FINE_STEP in each decision window."""
+def decision_edges(count):
+    """Times at which CLK starts to fall in the trial cycles of count conversions, where the comparator decides."""
+    first_rise = FIRST_TRACK - 2.5e-9
+    return [first_rise + PERIOD * (CYCLES * conversion + TRACK_CYCLES + trial) + PERIOD / 2
+            for conversion in range(count) for trial in range(BITS)]
+
+
+def fine_steps(edges):
+    """PWL text for a bench source whose corners force time points every FINE_STEP in the window after each edge.
+
+    Each corner is a breakpoint of ngspice, which lands a time point on it.
+    """
     points = [(0.0, 0.0)]
     per_window = int(round(FINE_WINDOW / FINE_STEP))
-    for edge in falling_edges(stop):
+    for edge in sorted(edges):
         points += [(edge + FINE_STEP * index, 1e-3 * (index % 2)) for index in range(per_window + 1)]
     return "pwl(" + " ".join(f"{time:.12g} {value:g}" for time, value in points) + ")"
 
 
-def deck(header, netlist, word, vdd, codes, measures, stem="convert", waves=None):
-    steps = [(0.0, 0.0, 0.0, 0)] + schedule(codes)
-    stop = stop_time(len(codes))
-    sense = [(time, vd) for time, vd, _, _ in steps]
-    temperature = [(time, vd) for time, _, vd, _ in steps]
-    select = [(time, vdd * sel) for time, _, _, sel in steps]
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def prepare(folder):
+    """Copy the analog top and the compiled controller into the run folder, where the deck loads them."""
+    folder = Path(folder)
     (folder / "sar10_top.spice").write_text((ROOT / "cells" / "sar10.spice").read_text())
     controller = ROOT / "build" / "sar_ctrl.vvp"
     if not controller.is_file():
         raise FileNotFoundError(f"{controller} is missing; run make vvp")
     shutil.copyfile(controller, folder / "sar_ctrl.vvp")
+
+
+def supply_lines(vdd_source="{vdd}", vref_source=f"{VREF}"):
+    """VDD through 1 Ohm and VREF through 50 Ohm, from the given source values."""
+    return ["* supplies", f"Vdd vdd_src 0 {vdd_source}", "Rdd vdd_src vdd 1",
+            f"Vref vref_src 0 {vref_source}", "Rref vref_src vref 50"]
+
+
+def pin_points(steps):
+    """(time, value) steps of INP, INN, TP and TN from (time, sense Vd, temperature Vd, SEL) steps, each pin
+    at VCM plus or minus half its channel's Vd."""
+    sense = [(time, vd) for time, vd, _, _ in steps]
+    temperature = [(time, vd) for time, _, vd, _ in steps]
+    pins = {}
+    for pin, points, sign in (("inp", sense, 1), ("inn", sense, -1), ("tp", temperature, 1), ("tn", temperature, -1)):
+        pins[pin] = [(time, VCM + sign * vd / 2) for time, vd in points]
+    return pins
+
+
+def input_lines(sources):
+    """Each analog input from its source value through 1 kOhm, with 1 pF at the pin."""
+    lines = ["* analog inputs, 1 kOhm source with 1 pF at the pin"]
+    for pin, text in sources.items():
+        lines += [f"V{pin} {pin}_src 0 {text}", f"R{pin} {pin}_src {pin} 1k", f"C{pin} {pin} 0 1p"]
+    return lines
+
+
+def logic_lines(clock_text, reset_text, select_text, trim_texts):
+    """CLK, RST_N, SEL and the five TRIM pins from the given source values."""
+    lines = ["* logic inputs", f"Vclk clk 0 {clock_text}", f"Vrst rst_n 0 {reset_text}", f"Vsel sel 0 {select_text}"]
+    return lines + [f"Vtrim{bit} trim{bit} 0 {text}" for bit, text in enumerate(trim_texts)]
+
+
+def guard_lines(edges):
+    """The bench source of the time-step guard after the given falling edges, alone on its node."""
+    return ["* time-step guard, on its own node", f"Vfine fine 0 {fine_steps(edges)}", "Rfine fine 0 1meg"]
+
+
+def converter_lines():
+    """The converter with 10 fF on each output."""
     trim = " ".join(f"trim{bit}" for bit in range(5))
     dout = " ".join(f"dout{bit}" for bit in range(10))
+    lines = ["* converter with its output loads", f"Xdut vdd 0 vref inp inn tp tn clk rst_n sel {trim} {dout} dch eoc sar10"]
+    return lines + [f"Cout{bit} dout{bit} 0 10f" for bit in range(10)] + ["Cdch dch 0 10f", "Ceoc eoc 0 10f"]
+
+
+def code_saves():
+    return f"v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}"
+
+
+def assemble(header, netlist, title, sections, ic, saves, tran, after):
+    """Deck text: the includes and options, the given sections, the initial conditions, then one transient."""
     lines = [
-        "* eight DC conversions",
+        title,
         f".include {header}",
         f".include {netlist}",
         ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".include sar10_top.spice",
         ".option method=gear reltol=1e-4",
-        "",
-        "* supplies",
-        "Vdd vdd_src 0 {vdd}",
-        "Rdd vdd_src vdd 1",
-        f"Vref vref_src 0 {VREF}",
-        "Rref vref_src vref 50",
-        "",
-        "* analog inputs, 1 kOhm source with 1 pF at the pin",
     ]
-    for pin, points, sign in (("inp", sense, 1), ("inn", sense, -1), ("tp", temperature, 1), ("tn", temperature, -1)):
-        values = [(time, VCM + sign * vd / 2) for time, vd in points]
-        lines += [f"V{pin} {pin}_src 0 {pwl(values)}", f"R{pin} {pin}_src {pin} 1k", f"C{pin} {pin} 0 1p"]
-    lines += [
-        "",
-        "* logic inputs",
-        f"Vclk clk 0 {clock(stop)}",
-        f"Vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 5e-9:.9g} {{vdd}})",
-        f"Vsel sel 0 {pwl(select)}",
+    for section in sections:
+        lines += [""] + section
+    lines += ["", *ic, "", ".control", "* Restore the default trtol, which ngspice lowers to 1 for XSPICE devices.",
+              "set xtrtol=7", f"save {saves}", tran, *after, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def deck(header, netlist, word, vdd, codes, measures, stem="convert", waves=None):
+    steps = [(0.0, 0.0, 0.0, 0)] + schedule(codes)
+    stop = stop_time(len(codes))
+    select = [(time, vdd * sel) for time, _, _, sel in steps]
+    prepare(os.environ.get("SIGNOFF_DIR", "."))
+    sections = [
+        supply_lines(),
+        input_lines({pin: pwl(points) for pin, points in pin_points(steps).items()}),
+        logic_lines(clock(stop), f"pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 5e-9:.9g} {{vdd}})", pwl(select),
+                    [f"{vdd * ((word >> bit) & 1):.4g}" for bit in range(5)]),
+        guard_lines(decision_edges(len(codes))),
+        converter_lines(),
     ]
-    lines += [f"Vtrim{bit} trim{bit} 0 {vdd * ((word >> bit) & 1):.4g}" for bit in range(5)]
-    lines += [
-        "",
-        "* time-step guard, on its own node",
-        f"Vfine fine 0 {fine_steps(stop)}",
-        "Rfine fine 0 1meg",
-        "",
-        "* converter with its output loads",
-        f"Xdut vdd 0 vref inp inn tp tn clk rst_n sel {trim} {dout} dch eoc sar10",
-    ]
-    lines += [f"Cout{bit} dout{bit} 0 10f" for bit in range(10)] + ["Cdch dch 0 10f", "Ceoc eoc 0 10f"]
-    lines += [
-        "",
+    ic = [
         "* Start the comparator's output latch low, where its clear holds it while CMP_EN is low. This",
         "* keeps Newton away from the latch's metastable middle, which sits on the input bridge's threshold.",
         f".ic v(xdut.cmp_out)=0 v(xdut.xcomp.outb)={vdd:.4g}",
-        "",
-        ".control",
-        "* Restore the default trtol, which ngspice lowers to 1 for XSPICE devices.",
-        "set xtrtol=7",
-        f"save v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))} v(xdut.lp) v(xdut.ln) v(xdut.vcm) i(vdd) i(vref)"
-        + (f" {' '.join(WAVES[:4])}" if waves else ""),
-        f"tran {STEP:.3g} {stop:.9g}",
-        f"wrdata {stem}_codes.txt v(eoc) {' '.join(f'v(dout{bit})' for bit in range(10))}",
-        *measures,
-        *([f"wrdata {waves} {' '.join(WAVES)}"] if waves else []),
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    saves = f"{code_saves()} v(xdut.lp) v(xdut.ln) v(xdut.vcm) i(vdd) i(vref)" + (f" {' '.join(WAVES[:4])}" if waves else "")
+    after = [f"wrdata {stem}_codes.txt {code_saves()}", *measures, *([f"wrdata {waves} {' '.join(WAVES)}"] if waves else [])]
+    return assemble(header, netlist, "* eight DC conversions", sections, ic, saves,
+                    f"tran {STEP:.3g} {stop:.9g}", after)
 
 
 def keep_first_conversion(raw, path, code, vdd):
@@ -201,14 +248,15 @@ def keep_first_conversion(raw, path, code, vdd):
     return len(kept)
 
 
-def read_codes(path, vdd, count):
-    """Codes latched at each rising edge of EOC, read READ_DELAY later."""
+def read_codes(path, vdd, count, after=0.0):
+    """Codes latched at each rising edge of EOC after the given time, read READ_DELAY later."""
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 22:
         raise ValueError(f"{path} does not hold EOC and ten DOUT columns")
     time, eoc = data[:, 0], data[:, 1]
     high = eoc > vdd / 2
     rises = time[1:][high[1:] & ~high[:-1]]
+    rises = rises[rises > after]
     codes = []
     for rise in rises:
         row = int(np.searchsorted(time, rise + READ_DELAY))

@@ -173,7 +173,9 @@ and no limit of the specification was eased.
        step resolved 0.25 mV. The check that X moved by under 0.0004 LSB could not see this, and eight codes
        at code centres that come out exact do not show it either.
      - The convert deck holds the step to 200 ps for 35 ns after every falling clock edge with a bench
-       source of breakpoints on its own node, and keeps xtrtol=7 elsewhere. On the same trip testbench
+       source of breakpoints on its own node, and keeps xtrtol=7 elsewhere. Since the run-time work after
+       the review, only the ten falling edges of each conversion at which the comparator decides are
+       guarded; CMP_EN holds the comparator in reset at the others. On the same trip testbench
        (reltol 1e-4) a 200 ps step put the trip point within 0.25 mV of zero at typ, slow_cold and fast_hot
        from either latch state, as a 50 ps step does, and 500 ps did so at slow_cold and fast_hot from one
        state. The review found 1 ns too coarse.

@@ -24,6 +24,13 @@ def test_codes_are_read_at_each_eoc(tmp_path):
     assert convert.read_codes(tmp_path / "codes.txt", 1.2, 3) == [20, 1003, 512]
 
 
+def test_codes_before_a_given_time_are_skipped(tmp_path):
+    write_run(tmp_path / "codes.txt", [20, 1003, 512])
+    assert convert.read_codes(tmp_path / "codes.txt", 1.2, 1, after=15e-6) == [1003]
+    with pytest.raises(ValueError):
+        convert.read_codes(tmp_path / "codes.txt", 1.2, 1, after=35e-6)
+
+
 def test_too_few_conversions_fail(tmp_path):
     write_run(tmp_path / "codes.txt", [20])
     with pytest.raises(ValueError):
@@ -72,18 +79,51 @@ def test_runs_cover_every_input_once():
     assert sorted(flat) == sorted(convert.TEST_CODES)
 
 
+def test_decisions_are_the_ten_trial_cycles_of_each_conversion():
+    edges = convert.decision_edges(2)
+    assert len(edges) == 20
+    # The first trial cycle follows the two track cycles, and each decision is half a period into its cycle.
+    assert edges[0] == pytest.approx(convert.FIRST_TRACK - 2.5e-9 + 2.5e-6)
+    assert edges[9] == pytest.approx(convert.FIRST_TRACK - 2.5e-9 + 11.5e-6)
+    assert edges[10] == pytest.approx(edges[0] + convert.CYCLES * convert.PERIOD)
+    falls = convert.falling_edges(convert.stop_time(2))
+    for edge in edges:
+        assert min(abs(fall - edge) for fall in falls) < 1e-15
+    # The pulse, the reset release and the track cycles fall without a decision.
+    assert len(falls) - len(edges) == 7
+
+
+def guard_times(text):
+    return np.array([float(value) for value in text[4:-1].split()[0::2]])
+
+
 def test_fine_steps_cover_each_decision_window():
-    stop = convert.SETTLE + 5.2e-6
-    edges = convert.falling_edges(stop)
-    assert edges == pytest.approx([0.9975e-6] + [convert.SETTLE + 0.9975e-6 + index * 1e-6 for index in range(1, 5)])
-    text = convert.fine_steps(stop)
-    times = np.array([float(value) for value in text[4:-1].split()[0::2]])
+    edges = convert.decision_edges(2)
+    times = guard_times(convert.fine_steps(edges))
     assert np.all(np.diff(times) > 0)
     for edge in edges:
         inside = times[(times >= edge - 1e-15) & (times <= edge + convert.FINE_WINDOW + 1e-15)]
         assert inside[0] == pytest.approx(edge)
         assert inside[-1] == pytest.approx(edge + convert.FINE_WINDOW)
         assert np.diff(inside).max() <= convert.FINE_STEP * 1.001
+    # No corner lies outside the windows, so the rest of the run keeps its own steps.
+    outside = [time for time in times[1:] if not any(edge - 1e-15 <= time <= edge + convert.FINE_WINDOW + 1e-15
+                                                     for edge in edges)]
+    assert outside == []
+
+
+def test_deck_guards_only_the_decisions(monkeypatch):
+    monkeypatch.setattr(convert, "prepare", lambda folder: None)
+    text = convert.deck("header.spice", "cells.spice", 16, 1.2, [1003, 20], [], "convert_0")
+    line = next(line for line in text.splitlines() if line.startswith("Vfine"))
+    times = guard_times(line.split(" ", 3)[3])
+    assert len(times) == 1 + 20 * (int(round(convert.FINE_WINDOW / convert.FINE_STEP)) + 1)
+    assert times[1] == pytest.approx(convert.decision_edges(2)[0])
+
+
+def test_guard_outlasts_the_slowest_decision():
+    # The comparator's latch nodes were VDD / 2 apart by 26.4 ns, and OUT settled by 26.8 ns, at slow_cold.
+    assert convert.FINE_WINDOW >= 26.8e-9 + 3e-9
 
 
 def test_clock_waits_for_vcm_then_starts_the_first_track_cycle():

@@ -151,7 +151,7 @@ Four faults are planted in copies of the project and must be caught: the control
 
 ## Run time
 
-The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 18.7 to 19.3 CPU-minutes a corner. The note on the converter's run time gives what was tried.
+The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 18.7 to 19.3 CPU-minutes a corner. The note on the converter's run time gives what was tried. Since those runs the convert deck guards only the ten falling clock edges of each conversion at which the comparator decides, which cuts the Newton iterations of each of its runs (and of the power testbench's) by about 10 %, with the codes and XP − XN at every decision unchanged. Single-corner runs of convert after that change took 14 to 16 CPU-minutes a corner on a machine shared with other jobs, where the CPU time of the same deck varied by about a quarter from run to run, so the CPU figures of different runs compare poorly; the note gives the split of a run and the load-independent counts.
 
 ## Documents
 

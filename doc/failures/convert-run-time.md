@@ -67,4 +67,76 @@ The 200 ps guard is kept. The testbench is therefore over the 20 CPU-minutes a c
 
 ## With VCM settled before the first conversion
 
-The testbench now holds the clock for 150 us before its first conversion, so that VCM settles (see the note on VCM's start-up in the convert testbench). The quiet 150 us adds little, because the circuit does not switch there. In the clean-clone CI run of commit 8371160, with the 200 ps guard, the four runs of two conversions took 278 to 300 s of CPU each and the trim search 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner in all, which meets the 20 CPU-minutes aimed for with little to spare. A clean-clone CI run of commit effeb48, before the controller's clock gating, gave 254 to 268 s a run. Both are about half the 479 to 491 s of the guard row above, and the reason for that difference was not investigated.
+The testbench now holds the clock for 150 us before its first conversion, so that VCM settles (see the note on VCM's start-up in the convert testbench). The quiet 150 us was thought to add little, because the circuit does not switch there; the split below shows that it costs about a fifth of a run. In the clean-clone CI run of commit 8371160, with the 200 ps guard, the four runs of two conversions took 278 to 300 s of CPU each and the trim search 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner in all, which meets the 20 CPU-minutes aimed for with little to spare. A clean-clone CI run of commit effeb48, before the controller's clock gating, gave 254 to 268 s a run. Both are about half the 479 to 491 s of the guard row above, and the reason for that difference was not investigated. The next section gives what was found since.
+
+## Where the time of a run goes, and the guard on the deciding edges only
+
+The brief of this step was to bring the convert testbench to about 8 CPU-minutes a corner, after the last full sign-off run had charged it 97 CPU-minutes (four runs of 463 to 485 s a corner) and the power testbench, on the same deck, 14. It did not get there: the change below cuts the work of a run by 10 % (Newton iterations), and a corner took 15 to 16 CPU-minutes in the runs below, on a machine shared with other jobs.
+
+### CPU time depends on the load, iterations do not
+
+The same deck of the inputs 1003 and 20 at typ took 217.6 s of CPU as the only run of its testbench and 228.5 s as one of four parallel copies, and the runs of one deck at one corner, whose Newton iterations differ by under 2 %, spread over 206 to 235 s at typ in the runs of this step, with other work trees' jobs on the same 8 cores. The 463 to 485 s of the last full sign-off run, against 278 to 300 s for the same code in the run before, is therefore most likely contention with the other testbenches that `signoff run` starts at once, not the deck; that was not measured. The figures below give the Newton iterations and accepted time points, which do not depend on the load, next to the CPU time of runs made side by side.
+
+### Split of one run before the change
+
+Deck of the inputs 1003 and 20 at typ as the testbench wrote it at commit 66a88b0, run with `rusage all` after the `tran` and XP, XN saved: 228.5 s of CPU, 104 219 Newton iterations, 35 264 accepted and 3 755 rejected time points.
+
+| Where | Measured by | Figure |
+|---|---|---|
+| device evaluation | `perf record` on the same run, by library | PSP103 (psp103.osdi) 64 %, libm (its pow, log and exp) 16 %, ngspice itself 18 % (matrix load, factor 1 %, solve), OpenMP runtime 0.6 %, r3_cmc 0.3 % |
+| controller under d_cosim | the same profile | Icarus (libvvp, ivlng) and the bridges (digital.cm) 0.2 %. The events cost through the time points that they cause, not in themselves: 7 243 time points fall within 35 ns after the 27 rising clock edges, 265 an edge, 171 of them within the 2 ns in which the controller's outputs and the kit's buffers switch |
+| operating point | iterations before the transient | 3 161 iterations, about 5 s: dynamic gmin, true gmin and source stepping fail, then the transient operating point succeeds. Skipping the first three (`noopiter gminsteps=0 srcsteps=0`) made the transient operating point fail |
+| start and the 150 us hold | the same deck stopped at 153.4 us | 47.0 s, 18 500 iterations, 6 293 time points: 1 398 up to 1.2 us (the first pulse, the reset and the guard of its falling edge), 3 007 in the hold at the 50 ns bound, 1 645 in the guards of the two falling edges of the reset release |
+| time-step guard | the same deck without the guard source | 144.7 s, 66 728 iterations, 16 541 time points, so the guard cost 84 s, 37 % of the run. Each of the 27 windows of 35 ns took about 690 time points: after every breakpoint ngspice restarts at first order with a step of a tenth of the distance to the next breakpoint, so a 200 ps grid gives four to five time points every 200 ps (16 to 88 ps steps) |
+| coupling capacitors of the extracted array | the same deck with the 278 capacitors between two signal nodes of the core removed (evaluation only) | 218.7 s, 103 322 iterations, so 4 % |
+| trtol that XSPICE forces | the deck already restores 7 with `set xtrtol=7` (see above); larger values, tried on the deck of the last row of the next table | xtrtol=10: 82 734 iterations, xtrtol=14: 78 222, against 87 004 at 7, with XP − XN unchanged within 0.0003 LSB. Not taken, since it loosens the step control beyond the simulator's default |
+| saved vectors | the same deck without i(vdd) and i(vref) | the same 87 004 iterations; the CPU time moved within the spread of the load. Not taken, since the power testbench reads both |
+
+In short: four fifths of the time is transistor evaluation, so the cost follows the Newton iterations, and these follow the time points. Of the time points, half were the guard, a fifth the rising edges, a tenth the hold.
+
+### What was changed
+
+The guard covers only the ten falling edges of each conversion at which the comparator decides, the trial cycles. At the other falling edges of a run (the first pulse, the two edges of the reset release and the two track cycles of each conversion, 7 of 27) CMP_EN holds the comparator in reset and no decision is taken. The guard is otherwise as R19 judged it: a step of at most 200 ps, on the same grid of breakpoints, for 35 ns after each of those edges. Nothing else changed: the sources, edges, loads, reltol, method, xtrtol, the 50 ns largest step and the 150 us hold are as before.
+
+| Deck, inputs 1003 and 20 at typ, run four at a time | CPU | Iterations | Time points | Largest change of XP − XN at the 20 decisions |
+|---|---|---|---|---|
+| before (commit 66a88b0) | 228.5 s | 104 219 | 35 264 | reference |
+| guard on the deciding edges (the change) | 199.8 s | 93 758 | 30 113 | 0.00002 LSB |
+| the same with a 30 ns window | 184.4 s | 89 439 | 27 940 | 0.00017 LSB |
+| 35 ns window and a 1 us largest step (no 50 ns bound anywhere) | 187.5 s | 87 503 | 26 972 | 0.0001 LSB |
+| 30 ns window, a 1 us largest step, and breakpoints every 50 ns once the clock runs | 188.2 s | 87 004 | 26 702 | 0.0003 LSB |
+| no guard at all (not usable, for the split) | 144.7 s | 66 728 | 16 541 | |
+
+The three rows below the change were not taken, because each stopped on "Timestep too small" at slow_cold, within the first 2.5 ns of a rising clock edge, while the change converted the same inputs:
+
+- the 30 ns window, in the run of the inputs 1003 and 20 at 163.5 us, while it converted all eight inputs at typ and fast_hot. At slow_cold, where the comparator is slowest, its latch nodes were VDD / 2 apart between 12.7 and 26.4 ns after the clock edge started, and OUT had settled by 26.8 ns, in all 80 decisions of the eight inputs, so 30 ns would have sufficed for the comparator;
+- the two forms of a larger step in the hold, which cut its 3 000 time points to about 150, in the run of the inputs 700 and 511 at 157.5 and 175.5 us.
+
+The failure follows the sequence of steps that leads up to a rising edge, which every change of the guard or of the step bound moves (by femtoseconds to tens of picoseconds at each time point, with the same count of points a cycle within a few), and ngspice records no cause. The former deck and the change happened to pass at every corner. The failure is a hazard of the deck as a whole: a change of the step sequence needs a run at every corner before it is trusted.
+
+A settled start with a shorter hold was not found: d_cosim posts no output during the operating point, so the first clock pulse always moves every bottom plate and kicks VCM, whatever the initial state of the analog nodes. A smooth guard (a 400 MHz sine on a 1 pF bench node, on only in the windows) held a standalone deck to steps of 42 to 206 ps with 380 time points a 35 ns window, about half the grid's, but it is not the step that R19 judged and was not taken.
+
+The change, checked on all four runs at typ against copies of the former deck, with XP and XN saved and read 3 ns before CLK falls in each bit cycle (80 decisions):
+
+| Inputs | Codes before and after | Largest change of XP − XN | Smallest \|XP − XN\| at a decision | Iterations before, after |
+|---|---|---|---|---|
+| 1003, 20 | 1003, 20 | 0.00002 LSB | 0.76 mV | 104 219, 93 758 |
+| 150, 888 | 150, 888 | 0.00002 LSB | 0.79 mV | 104 454, 94 120 |
+| 333, 512 | 333, 512 | 0.00006 LSB | 0.72 mV | 105 867, 95 534 |
+| 700, 511 | 700, 511 | 0.00002 LSB | 0.72 mV | 105 273, 94 816 |
+
+The largest change, 0.00006 LSB, is far below the 0.016 LSB judged acceptable before and the comparator's resolution of 0.25 mV (0.14 LSB in these units). The work of a run fell by 10 % (10 000 to 10 500 iterations of about 105 000), which is what the seven unguarded windows of about 700 time points and two iterations each account for.
+
+### The testbench at the three corners after the change
+
+| Corner | Codes of the eight inputs | model_delta_lsb | LP | LN | VCM at the first track cycle | CPU of the four runs | Trim search | Whole testbench |
+|---|---|---|---|---|---|---|---|---|
+| typ | all exact | 0 | 0.044 to 0.835 V | 0.063 to 0.867 V | 0.4493 V | 206 to 223 s | 23 s | 14.9 CPU-minutes |
+| slow_cold | all exact | 0 | 0.043 to 0.834 V | 0.065 to 0.861 V | 0.4490 to 0.4491 V | 216 to 255 s | 25 s | 16.1 CPU-minutes |
+| fast_hot | all exact | 0 | 0.045 to 0.836 V | 0.062 to 0.874 V | 0.4501 V | 216 to 261 s | 23 s | 16.4 CPU-minutes |
+
+The trim word was 16 and the model's production word 15 at every corner. The whole testbench is the user and system time of `signoff sim` (`/usr/bin/time -v`), with the model and the trim search. At typ, the same four runs with the 30 ns window had taken 182 to 223 s an hour earlier for 5 % fewer iterations, which again shows the spread of the machine. The testbench therefore stays at 14 to 16 CPU-minutes a corner in these runs, about twice the 8 minutes aimed for. What is left of a run is transistor evaluation at time points that the circuit's own edges require (the 20 guarded windows, 265 time points at each rising edge, the hold); a further cut needs a cheaper guard that a trip testbench judges as good as the 200 ps grid, or a looser step control than the default, and neither was taken here.
+
+### Runs
+
+The whole testbench: `CONVERT_PARALLEL_RUNS=2 /usr/bin/time -v signoff sim signoff/sar10.toml convert --corner typ --samples 0 --out build/signoff/after_typ`, and the same with `--corner slow_cold` and `--corner fast_hot`, the two run side by side. The split and the comparisons come from copies of the deck that the testbench writes, with `rusage all`, `print length(time)` and `wrdata` of XP and XN added after the `tran`, run with `ngspice -b` in the run folder with the folder's `.spiceinit` (SPICE_USERINIT_DIR), four at a time; the profile from `perf record -F 200 ngspice -b` on the former deck.
