@@ -35,13 +35,14 @@ The figures in this section come from the whole sign-off run inside a clean-clon
 | power at 1.2 V, 27 C | at most 6 uW | 2.67 | | | extracted and routed controller |
 | model codes against transistor codes | within 1 LSB | 0 | 0 | 0 | model and extracted |
 | leakage of X over 3 us, referred to the input (project row) | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | extracted |
+| first code after power-up, RST_N released 30 us after a 10 us ramp, input at code 20 (project row; single runs of `signoff sim`, not the CI run) | at most 1 LSB | 0 | 0 | 0 | extracted |
 | SNDR, worst draw (stretch) | at least 56 dB | 59.55 | 60.19 | 58.81 | model |
 | comparator offset, sigma of 30 draws (reported) | none | 2.52 mV | | | schematic |
 | controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
 | upsets of the controller's state left without an EOC (project row) | 0 | 0 of 192 | | | RTL |
 | controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.286 ns, 0.118 ns | | | routed |
 
-The boundary rows draw 10 mismatch samples at each corner. Every draw chose the mid-code word 16 except one at slow_cold, which chose 15. The worst single boundary step, which no trim reaches, is 0.084, 0.119 and 0.205 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.359 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.26 uW from VDD, 1.07 uW from VREF and 1.33 uW for the clock-gated controller (see the note on controller power). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on the capacitance and gain of X read from the array in the same testbench. In the convert runs, VCM stood at 0.449 to 0.450 V at the first track cycle, and LP and LN stayed between 0.043 and 0.874 V at every corner, as the plan expects (see the note on VCM's start-up in the convert testbench).
+The boundary rows draw 10 mismatch samples at each corner. Every draw chose the mid-code word 16 except one at slow_cold, which chose 15. The worst single boundary step, which no trim reaches, is 0.084, 0.119 and 0.205 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.359 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.26 uW from VDD, 1.07 uW from VREF and 1.33 uW for the clock-gated controller (see the note on controller power). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on the capacitance and gain of X read from the array in the same testbench. After a power-up, the first code was exact at every corner with RST_N released 30 us after VDD and VREF reached their values, while VCM was still 22 to 80 mV low; with 20 us it was one LSB high at fast_hot (see the note on the first code after power-up). In the convert runs, VCM stood at 0.449 to 0.450 V at the first track cycle, and LP and LN stayed between 0.043 and 0.874 V at every corner, as the plan expects (see the note on VCM's start-up in the convert testbench).
 
 The datasheet's plots are drawn by `make datasheet` from the last sign-off run (RUN=build/signoff/sar10 by default).
 
@@ -139,6 +140,7 @@ The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole c
 | noise | deck | .noise of the comparator at its integration bias, plus kT/C of X, both referred to the input by the gain from the array |
 | offset | deck | slow ramp across the comparator, 30 mismatch samples |
 | power | command | four conversions on transistors, plus OpenSTA on the routed controller |
+| powerup | command | VDD, VREF, the inputs and the logic levels ramp from 0 V in 10 us with the 1 MHz clock running and RST_N low, RST_N is released 30 us after the ramp (the datasheet's wait), then the first conversion of an input at code 20 (project row powerup_first_code) |
 | model | command | array by AC runs and leakage of X and L by DC runs at the corner, then 200 trimmed mismatch draws |
 | hold | deck | leakage of X through its off switches, X 0.42 V below VCM for 3 us, on the capacitance and gain of X read from the array (row hold_leakage) |
 | logic, reset, upset | command | self-checking SystemVerilog testbench, the reset test, and upsets of the state registers in every cycle, in Icarus |
@@ -151,7 +153,7 @@ Four faults are planted in copies of the project and must be caught: the control
 
 ## Run time
 
-The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 18.7 to 19.3 CPU-minutes a corner. The note on the converter's run time gives what was tried. Since those runs the convert deck guards only the ten falling clock edges of each conversion at which the comparator decides, which cuts the Newton iterations of each of its runs (and of the power testbench's) by about 10 %, with the codes and XP − XN at every decision unchanged. Single-corner runs of convert after that change took 14 to 16 CPU-minutes a corner on a machine shared with other jobs, where the CPU time of the same deck varied by about a quarter from run to run, so the CPU figures of different runs compare poorly; the note gives the split of a run and the load-independent counts.
+The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 18.7 to 19.3 CPU-minutes a corner. The note on the converter's run time gives what was tried. Since those runs the convert deck guards only the ten falling clock edges of each conversion at which the comparator decides, which cuts the Newton iterations of each of its runs (and of the power testbench's) by about 10 %, with the codes and XP − XN at every decision unchanged. Single-corner runs of convert after that change took 14 to 16 CPU-minutes a corner on a machine shared with other jobs, where the CPU time of the same deck varied by about a quarter from run to run, so the CPU figures of different runs compare poorly; the note gives the split of a run and the load-independent counts. The powerup testbench takes about 3.5 CPU-minutes a corner.
 
 ## Documents
 

@@ -67,7 +67,15 @@ The rising edge that ends cycle 11 loads DOUT and DCH, asserts EOC for one cycle
 
 RST_N can be asserted at any time. It forces the converter into track at once and clears DOUT, DCH and EOC. Its release is synchronised by two flip-flops, so the first track cycle starts on the third rising edge after RST_N goes high and the first EOC follows 12 cycles later. The first result after reset is valid.
 
-VCM comes from a divider of VREF with a time constant of about 30 us in track at typ, so it needs time to settle after power-up. Hold RST_N low, or discard the results, for about 200 us after VREF is applied, which brings VCM within 1 mV of VREF / 2 (estimated from the time constant, not simulated from a power-up). The convert testbench lets VCM settle for 150 us before its first conversion and prints VCM at that instant (see the note on VCM's start-up in the convert testbench).
+VCM comes from a divider of VREF with a time constant of about 30 us in track at typ, so it is still low for tens of microseconds after power-up. Hold RST_N low for at least 30 us after VDD and VREF have reached their values. The powerup testbench ramps VDD, VREF, the inputs and every logic level from 0 V in 10 us with RST_N low and the 1 MHz clock running, releases RST_N 30 us after the end of the ramp and converts a negative full-scale input (code 20), which takes XN furthest below VCM for most of the conversion. The first code was exact at every corner, although VCM was still below VREF / 2 at the first track cycle:
+
+| Corner | VCM at the release of RST_N | VCM at the first track cycle | First code, input at code 20 |
+|---|---|---|---|
+| typ | 0.3941 V | 0.3982 V | 20 |
+| slow_cold | 0.3650 V | 0.3690 V | 20 |
+| fast_hot | 0.4246 V | 0.4277 V | 20 |
+
+With a wait of 20 us the first code was 21 at fast_hot (VCM 0.4117 V at the first track cycle), so 30 us is the shortest wait, in steps of 10 us, that gives the right first code at every corner. The earlier advice of about 200 us came from six time constants of the divider, which bring VCM within 1 mV of VREF / 2; the first code of this input does not need that. A positive full-scale input at code 1003 was 1002 at typ with no wait, and 1002 at fast_hot for every wait from 5 to 150 us, where its last decision lies 0.34 mV from the comparator's threshold, so it could not show VCM there (see the note on the first code after power-up). Run: `signoff sim signoff/sar10.toml powerup --corner typ`, and the same with `--corner slow_cold` and `--corner fast_hot`, each about 3.5 CPU-minutes.
 
 TRIM is a static input. Change it only while the part is held in reset or while you discard the next two results, because a change during a conversion moves the LSB sub-array's weight in the middle of the bit cycles.
 
@@ -88,6 +96,7 @@ The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/ru
 | input-referred noise, kT/C and comparator | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | noise | extracted array, comparator estimate from .noise |
 | power at 1.2 V, 27 C | at most 6 uW | 2.67 uW | | | power | extracted, controller routed |
 | model codes against transistor codes, 8 DC inputs | within 1 LSB | 0 | 0 | 0 | convert | model and extracted |
+| first code after power-up, input at code 20, RST_N released 30 us after the 10 us ramp (single runs of `signoff sim`, not the CI run) | within 1 LSB | 0 | 0 | 0 | powerup | extracted |
 | SNDR, worst of 200 draws (stretch) | at least 56 dB | 59.55 | 60.19 | 58.81 | model | model |
 | controller testbench, failures in 3000 conversions | 0 | 0 | | | logic | RTL |
 | unknown outputs after reset | 0 | 0 | | | reset | RTL |
@@ -138,7 +147,7 @@ Every row of the specification is built and met at every corner in the run above
 - Noise is an estimate from .noise of the comparator at its integration bias plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - DNL, INL and SNDR come from the model, whose parameters come from block simulations of the extracted array at the same corner. The transistor-level converter was run on 8 DC inputs at each corner, not on a ramp or a sine.
 - The production trim procedure was run on the model only, not on output codes of the transistor-level converter.
-- VCM's settling after power-up is estimated from its time constant and was not simulated from a power-up.
+- The wait after power-up was simulated with one input (code 20) and one supply ramp (10 us from 0 V) at the three corners, not over the input range or at the crossings.
 
 ## Rerunning the figures
 

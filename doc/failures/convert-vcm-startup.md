@@ -20,7 +20,7 @@ The testbench gives the clock one pulse to set the controller's reset state, the
 | slow_cold | 0.4491 V | 0.043 to 0.861 V | 214 s |
 | fast_hot | 0.4501 V | 0.045 to 0.874 V | 273 s |
 
-The range of L at fast_hot now matches typ and the 0.05 to 0.85 V that the plan expects. In the product, the same settling applies after power-up, when VCM starts from ground. Six time constants bring VCM within 1 mV of its final value from there, which is about 200 us at typ. That figure is estimated from the time constant and was not simulated from a power-up.
+The range of L at fast_hot now matches typ and the 0.05 to 0.85 V that the plan expects. In the product, the same settling applies after power-up, when VCM starts from ground. Six time constants bring VCM within 1 mV of its final value from there, which is about 200 us at typ. That figure is estimated from the time constant and was not simulated from a power-up. The powerup testbench has since simulated one, and the first code of a full-scale input was right from a 30 us wait on (see the note on the first code after power-up).
 
 ## Run
 
