@@ -129,13 +129,15 @@ The largest change, 0.00006 LSB, is far below the 0.016 LSB judged acceptable be
 
 ### The testbench at the three corners after the change
 
-| Corner | Codes of the eight inputs | model_delta_lsb | LP | LN | VCM at the first track cycle | CPU of the four runs | Trim search | Whole testbench |
+| Corner | Codes of the eight inputs | model_delta_lsb | LP | LN | VCM at the first track cycle | CPU of the runs of 1003 and 20, 150 and 888, 333 and 512, 700 and 511 | Trim search | Whole testbench |
 |---|---|---|---|---|---|---|---|---|
-| typ | all exact | 0 | 0.044 to 0.835 V | 0.063 to 0.867 V | 0.4493 V | 206 to 223 s | 23 s | 14.9 CPU-minutes |
-| slow_cold | all exact | 0 | 0.043 to 0.834 V | 0.065 to 0.861 V | 0.4490 to 0.4491 V | 216 to 255 s | 25 s | 16.1 CPU-minutes |
-| fast_hot | all exact | 0 | 0.045 to 0.836 V | 0.062 to 0.874 V | 0.4501 V | 216 to 261 s | 23 s | 16.4 CPU-minutes |
+| typ | all exact | 0 | 0.044 to 0.835 V | 0.063 to 0.867 V | 0.4493 V | 213.7, 206.0, 223.0, 222.5 s | 23.1 s | 14.9 CPU-minutes |
+| slow_cold | all exact | 0 | 0.043 to 0.834 V | 0.065 to 0.861 V | 0.4490 to 0.4491 V | 228.6, 216.2, 255.3, 235.3 s | 25.2 s | 16.1 CPU-minutes |
+| fast_hot | all exact | 0 | 0.045 to 0.836 V | 0.062 to 0.874 V | 0.4501 V | 260.5, 257.2, 223.4, 216.1 s | 23.0 s | 16.4 CPU-minutes |
 
 The trim word was 16 and the model's production word 15 at every corner. The whole testbench is the user and system time of `signoff sim` (`/usr/bin/time -v`), with the model and the trim search. At typ, the same four runs with the 30 ns window had taken 182 to 223 s an hour earlier for 5 % fewer iterations, which again shows the spread of the machine. The testbench therefore stays at 14 to 16 CPU-minutes a corner in these runs, about twice the 8 minutes aimed for. What is left of a run is transistor evaluation at time points that the circuit's own edges require (the 20 guarded windows, 265 time points at each rising edge, the hold); a further cut needs a cheaper guard that a trip testbench judges as good as the 200 ps grid, or a looser step control than the default, and neither was taken here.
+
+The power testbench builds its decks with the same function and was run once at typ after the change: total 2.666 uW (VDD 0.262, VREF 1.069, controller 1.334 uW), against 2.67 uW before; its two runs of two conversions took 252.5 and 262.7 s of CPU, and the whole testbench with the controller's flow 10.3 CPU-minutes (`signoff sim signoff/sar10.toml power --corner typ --samples 0`).
 
 ### Runs
 
