@@ -59,14 +59,9 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup all
-	@status=0; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  TIMEFORMAT="== signoff run $$config took %0R s of wall time and %0U s of user and %0S s of system CPU"; \
-	  time { signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	    test $${PIPESTATUS[0]} -eq 0 || status=1; }; \
-	done; exit $$status
+# Tables are left out here because make all regenerates them, which takes a minute of CPU.
+signoff: setup vvp synth layout
+	bash scripts/signoff_all.sh $(SIGNOFF_CONFIGS)
 
 # single runs at one corner
 convert: setup vvp layout

@@ -28,9 +28,10 @@ Cout out 0 5f
 .control
 set num_threads=1
 save v(inp) v(inn) v(out) v(vdd) i(Vdd)
-* Stop the ramp once the first decision has set OUT, since the rest of it holds no figure.
-* 0.9 V lies above half of the highest supply and below the lowest one.
-stop when v(out) > 0.9
+* Stop the ramp once the first decision after 1.5 us has set OUT, since the rest of it holds no
+* figure. OUT can start high at the operating point. 0.9 V lies above half of the highest supply
+* and below the lowest one.
+stop when time > 1.5u when v(out) > 0.9
 tran 0.5n 62u 0 2n
 
 * find the first decision that sets OUT

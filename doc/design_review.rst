@@ -264,3 +264,16 @@ and no limit of the specification was eased.
      - `make hold` (0.204 LSB at fast_hot), `make synth`, `make layout-png` and `make flow` (slack 0.286 and
        0.118 ns) run on a fresh clone with an empty HOME. `make convert`, `make tables`, `make datasheet` and
        `make test` were checked there with `make -n` only, and `make test` runs in every CI run.
+   * - R26
+     - minor
+     - The datasheet asked for RST_N to be held low for about 200 us after VREF is applied, from six time
+       constants of VCM's divider, and no run showed a power-up. Simulated, the first code of an input at
+       code 20 was 21 at fast_hot with RST_N released 0, 10 or 20 us after the supplies, while VCM was still
+       38 mV or more below VREF / 2, because XN then sits further below ground, where X leaks.
+     - The datasheet asks for at least 30 us, the shortest wait in steps of 10 us that gave the right first
+       code at every corner. The powerup testbench ramps VDD, VREF, the inputs and every logic level from 0 V
+       in 10 us with RST_N low and the clock running, releases RST_N after that wait and converts code 20.
+     - The project's row powerup_first_code (at most 1 LSB) at every corner, and pytest
+       (tests/test_powerup.py) on the ramp and the reading of the first code. The note on the first code
+       after power-up gives every wait and input that was run. The 30 us leave no margin at fast_hot beyond
+       the 10 us step of the search.

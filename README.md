@@ -140,12 +140,15 @@ The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole c
 | noise | deck | .noise of the comparator at its integration bias, plus kT/C of X, both referred to the input by the gain from the array |
 | offset | deck | slow ramp across the comparator, 30 mismatch samples |
 | power | command | four conversions on transistors, plus OpenSTA on the routed controller |
+| powerup | command | VDD, VREF, the inputs and the logic levels ramp from 0 V in 10 us with RST_N low and the clock running, RST_N released 30 us later, then the first conversion of code 20 (row powerup_first_code of the project's own) |
 | powerup | command | VDD, VREF, the inputs and the logic levels ramp from 0 V in 10 us with the 1 MHz clock running and RST_N low, RST_N is released 30 us after the ramp (the datasheet's wait), then the first conversion of an input at code 20 (project row powerup_first_code) |
 | model | command | array by AC runs and leakage of X and L by DC runs at the corner, then 200 trimmed mismatch draws |
 | hold | deck | leakage of X through its off switches, X 0.42 V below VCM for 3 us, on the capacitance and gain of X read from the array (row hold_leakage) |
 | logic, reset, upset | command | self-checking SystemVerilog testbench, the reset test, and upsets of the state registers in every cycle, in Icarus |
 | flow | command | stock OpenROAD flow of the controller, with slack at the slow and fast corners |
 | array | command | the extracted capacitor core alone, each plate through 7.7 kOhm, AC responses of bits 0 to 9 at trim words 0, 16 and 31 (signoff/cdac.toml) |
+| noise (signoff/comp.toml) | deck | the noise testbench on the comparator, for the row comp_noise that holds once the comparator is drawn |
+| track (signoff/frontend.toml) | deck | the track testbench on the input multiplexer and the top-plate switches, for the row frontend_track_settling that holds once both are drawn |
 
 The controller runs in ngspice as d_cosim under Icarus, and its outputs reach the analog blocks through the PDK's standard cells at transistor level. Every input of a testbench is fed through a real source: analog inputs through 1 kOhm with 1 pF at the pin, VREF through 50 Ohm, VDD through 1 Ohm, and logic inputs with 5 ns edges.
 
