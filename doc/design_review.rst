@@ -8,8 +8,9 @@ against the specification added case R8, on the production trim. A review of the
 and two changes of the architecture were each read by a reviewer who had no part in them and got only the
 specification and the change: the 9 x 9 um unit, read before the switches around it were sized (R10, R11), and the
 shared sampling predriver with the comparator's output clear, read after its first build (R19). The clock
-gating of the controller was read the same way after its first build (R20). Every fix below is in the design,
-and no limit of the specification was eased.
+gating of the controller was read the same way after its first build (R20). A review of the sign-off run of
+commit 66a88b0, with its logs, added R21 to R27. Every fix below is in the design or its testbenches, and no
+limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -84,8 +85,9 @@ and no limit of the specification was eased.
        with this procedure.
      - pytest (tests/test_model.py) on the estimator, the model bench's 200 draws (dnl, inl), and convert,
        which prints the word of the static search on transistors (trim_word) beside the word that the
-       production procedure picks on the model of the same corner (model_trim_word). Both are 16 at every
-       corner of the sign-off run.
+       production procedure picks on the model of the same corner (model_trim_word). In the sign-off runs
+       up to commit 66a88b0 the model picked 15 at every corner against 16 on transistors, which R23 traced
+       and fixed. Both are 16 at every corner of the clean-clone CI run named in the README.
    * - R9
      - major
      - The model's worst DNL of 200 trimmed draws was 0.727 LSB at fast_hot with the 7 x 7 um unit, 3 % under

@@ -18,35 +18,35 @@ What sets the design apart is the trimmed bridge. Each side joins its two 5-bit 
 
 ## Results
 
-The figures in this section come from the whole sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on signoff/cdac.toml and signoff/sar10.toml with fixed seeds) of commit 8371160, whose later commits change only documents, plots and a printed line of the model testbench, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout by Magic and estimated wire loads outside it, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The comparator, switches, drivers and controller buffers are not drawn, so they are schematics in every row. The datasheet (doc/datasheet.md) gives the same figures for an integrator, with the reported figures, the timing, the production trim and the plots.
+The figures in this section come from the whole sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit CIREV, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout by Magic and estimated wire loads outside it, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The comparator, switches, drivers and controller buffers are not drawn, so they are schematics in every row. The datasheet (doc/datasheet.md) gives the same figures for an integrator, with the reported figures, the timing, the production trim and the plots.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | 8 DC inputs, worst code error (dc_typical) | at most 1 LSB | 0 | | | extracted |
 | the same at every corner (dc_corners) | at most 2 LSB | 0 | 0 | 0 | extracted |
 | track settling, worst of three steps | at most 0.5 LSB | | 0.014 | | extracted |
-| boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.064 | 0.064 | 0.139 | extracted |
-| boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.064 | 0.099 | 0.139 | extracted |
+| boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.064 | 0.063 | 0.140 | extracted |
+| boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.064 | 0.098 | 0.140 | extracted |
 | trim range | at least 3 LSB | 3.69 | 3.71 | 3.62 | extracted |
 | trim step | at most 0.3 LSB | 0.260 | 0.262 | 0.264 | extracted |
-| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.450 | 0.465 | 0.459 | model |
-| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.284 | 0.271 | 0.320 | model |
+| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.514 | 0.545 | 0.490 | model |
+| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.284 | 0.304 | 0.302 | model |
 | input-referred noise (kT/C and comparator .noise) | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | extracted, estimate from .noise |
 | power at 1.2 V, 27 C | at most 6 uW | 2.67 | | | extracted and routed controller |
 | model codes against transistor codes | within 1 LSB | 0 | 0 | 0 | model and extracted |
 | leakage of X over 3 us, referred to the input (project row) | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | extracted |
-| first code after power-up, RST_N released 30 us after a 10 us ramp, input at code 20 (project row; single runs of `signoff sim`, not the CI run) | at most 1 LSB | 0 | 0 | 0 | extracted |
-| SNDR, worst draw (stretch) | at least 56 dB | 59.55 | 60.19 | 58.81 | model |
-| comparator offset, sigma of 30 draws (reported) | none | 2.52 mV | | | schematic |
+| first code after power-up, RST_N released 30 us after a 10 us ramp, input at code 20 (project row) | at most 1 LSB | 0 | 0 | 0 | extracted |
+| SNDR, worst draw (stretch) | at least 56 dB | 59.60 | 60.21 | 58.85 | model |
+| comparator offset, sigma of 30 draws (reported) | none | OFFSET mV | | | schematic |
 | controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
 | upsets of the controller's state left without an EOC (project row) | 0 | 0 of 192 | | | RTL |
 | controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.286 ns, 0.118 ns | | | routed |
 
-The boundary rows draw 10 mismatch samples at each corner. Every draw chose the mid-code word 16 except one at slow_cold, which chose 15. The worst single boundary step, which no trim reaches, is 0.084, 0.119 and 0.205 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.359 LSB in the 30 draws (printed by dacstatic, not a row). Power splits into 0.26 uW from VDD, 1.07 uW from VREF and 1.33 uW for the clock-gated controller (see the note on controller power). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on the capacitance and gain of X read from the array in the same testbench. After a power-up, the first code was exact at every corner with RST_N released 30 us after VDD and VREF reached their values, while VCM was still 22 to 80 mV low; with 20 us it was one LSB high at fast_hot (see the note on the first code after power-up). In the convert runs, VCM stood at 0.449 to 0.450 V at the first track cycle, and LP and LN stayed between 0.043 and 0.874 V at every corner, as the plan expects (see the note on VCM's start-up in the convert testbench).
+The boundary rows draw 10 mismatch samples at each corner. Every draw held the mid-code word 16 except one at slow_cold, which held 15. The worst single boundary step, which no trim reaches, is 0.084, 0.119 and 0.205 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.347 LSB in the 30 draws (printed by dacstatic, not a row). The model's DNL is higher than in earlier runs because the model now reads the bank bits and their load on L from the array and chooses each draw's word at 1.2 V and 27 C (design review, R23 and R24). Its worst draws now hold word 16, the word of the static search on transistors, where they held 15 before, and at code 511 the MSB mismatch adds to the boundary error that this word leaves. The model's production trim picks word 16 at every corner, the same word as the static search (convert prints both). Power splits into 0.26 uW from VDD, 1.07 uW from VREF and 1.33 uW for the clock-gated controller (see the note on controller power). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on the capacitance and gain of X read from the array in the same testbench. After a power-up, the first code was exact at every corner with RST_N released 30 us after VDD and VREF reached their values, while VCM was still 22 to 80 mV low (0.398, 0.369 and 0.428 V at the first track cycle). With 20 us it was one LSB high at fast_hot (see the note on the first code after power-up). In the convert runs, VCM stood at 0.449 to 0.450 V at the first track cycle, and LP and LN stayed between 0.043 and 0.874 V at every corner, as the plan expects (see the note on VCM's start-up in the convert testbench).
 
 The datasheet's plots are drawn by `make datasheet` from the last sign-off run (RUN=build/signoff/sar10 by default).
 
-The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. Both configurations end with `SIGNOFF PASS` in that run, every planted fault is caught, and signoff/pending holds no row.
+The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. In that run cdac and sar10 end with `SIGNOFF PASS` and every planted fault is caught. The comparator (signoff/comp.toml) and the input multiplexer with the top-plate switches (signoff/frontend.toml) have configurations of their own for the rows that hold once they are drawn. Their testbenches run on the schematics and meet the rows there (comp_noise 0.403 mV rms at fast_hot with the array probe on its schematic, frontend_track_settling 0.014 LSB), but both end with `SIGNOFF OPEN`, because the blocks are not drawn and their rows stand in signoff/pending.
 
 ## Getting started
 
@@ -138,11 +138,11 @@ The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole c
 | track | deck | error of the sampled input after a full-scale step and after steps to mid-scale from codes 1003 and 20 |
 | dacstatic | command | drivers and array as a transient with the real track and hold times, every trim word in the nominal run, and in a mismatch draw the search words, the held word and mid-code |
 | noise | deck | .noise of the comparator at its integration bias, plus kT/C of X, both referred to the input by the gain from the array |
-| offset | deck | slow ramp across the comparator, 30 mismatch samples |
+| offset | deck | slow ramp across the comparator up to its first decision, 30 mismatch samples |
 | power | command | four conversions on transistors, plus OpenSTA on the routed controller |
 | powerup | command | VDD, VREF, the inputs and the logic levels ramp from 0 V in 10 us with RST_N low and the clock running, RST_N released 30 us later, then the first conversion of code 20 (row powerup_first_code of the project's own) |
 | powerup | command | VDD, VREF, the inputs and the logic levels ramp from 0 V in 10 us with the 1 MHz clock running and RST_N low, RST_N is released 30 us after the ramp (the datasheet's wait), then the first conversion of an input at code 20 (project row powerup_first_code) |
-| model | command | array by AC runs and leakage of X and L by DC runs at the corner, then 200 trimmed mismatch draws |
+| model | command | array by AC runs of the sampling unit and the termination at all 32 trim words, and leakage of X and L by DC runs, at the corner and again at 1.2 V and 27 C, then 200 mismatch draws, each trimmed on the second reading and judged on the first |
 | hold | deck | leakage of X through its off switches, X 0.42 V below VCM for 3 us, on the capacitance and gain of X read from the array (row hold_leakage) |
 | logic, reset, upset | command | self-checking SystemVerilog testbench, the reset test, and upsets of the state registers in every cycle, in Icarus |
 | flow | command | stock OpenROAD flow of the controller, with slack at the slow and fast corners |

@@ -81,29 +81,29 @@ TRIM is a static input. Change it only while the part is held in reset or while 
 
 ## Electrical characteristics
 
-The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/sar10.toml` and `signoff run signoff/cdac.toml` with fixed seeds) of commit 8371160, unless a row names another run. Later commits change only documents, plots and a printed line of the model testbench. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
+The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit CIREV, unless a row names another run. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|---|
 | worst code error of the 8 DC inputs | at most 1 LSB at typ, 2 LSB at every corner | 0 | 0 | 0 | convert | extracted |
 | input settling in one track cycle, worst of three steps | at most 0.5 LSB | | 0.014 LSB | | track | extracted |
-| boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.064 | 0.064 | 0.139 | dacstatic | extracted |
-| boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.064 | 0.099 | 0.139 | dacstatic | extracted |
+| boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.064 | 0.063 | 0.140 | dacstatic | extracted |
+| boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.064 | 0.098 | 0.140 | dacstatic | extracted |
 | trim range, nominal | at least 3 LSB | 3.69 | 3.71 | 3.62 | dacstatic | extracted |
 | trim step, nominal | at most 0.3 LSB | 0.260 | 0.262 | 0.264 | dacstatic | extracted |
-| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.450 | 0.465 | 0.459 | model | model |
-| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.284 | 0.271 | 0.320 | model | model |
+| DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.514 | 0.545 | 0.490 | model | model |
+| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.284 | 0.304 | 0.302 | model | model |
 | input-referred noise, kT/C and comparator | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | noise | extracted array, comparator estimate from .noise |
 | power at 1.2 V, 27 C | at most 6 uW | 2.67 uW | | | power | extracted, controller routed |
 | model codes against transistor codes, 8 DC inputs | within 1 LSB | 0 | 0 | 0 | convert | model and extracted |
-| first code after power-up, input at code 20, RST_N released 30 us after the 10 us ramp (single runs of `signoff sim`, not the CI run) | within 1 LSB | 0 | 0 | 0 | powerup | extracted |
-| SNDR, worst of 200 draws (stretch) | at least 56 dB | 59.55 | 60.19 | 58.81 | model | model |
+| first code after power-up, input at code 20, RST_N released 30 us after the 10 us ramp (a row of the project's own) | within 1 LSB | 0 | 0 | 0 | powerup | extracted |
+| SNDR, worst of 200 draws (stretch) | at least 56 dB | 59.60 | 60.21 | 58.85 | model | model |
 | controller testbench, failures in 3000 conversions | 0 | 0 | | | logic | RTL |
 | unknown outputs after reset | 0 | 0 | | | reset | RTL |
 | controller route violations | 0 | 0 | | | flow | routed |
 | controller worst slack, slow and fast Liberty corners with 5 % derate | at least 0 ns | 0.286 ns, 0.118 ns | | | flow | routed |
 
-Two rows are the project's own and gate CI like the others:
+Two more rows are the project's own and gate CI like the others:
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|---|
@@ -114,18 +114,18 @@ The following figures are reported and gate nothing:
 
 | Figure | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|
-| comparator offset, sigma of 30 mismatch draws | 2.52 mV | | | offset | schematic |
+| comparator offset, sigma of 30 mismatch draws | OFFSET mV | | | offset | schematic |
 | worst single boundary step, nominal, which no trim reaches | 0.084 LSB | 0.119 LSB | 0.205 LSB | dacstatic | extracted |
-| worst single boundary step in the 10 mismatch draws of each corner | | 0.359 LSB (worst of all three corners) | | dacstatic | extracted |
+| worst single boundary step in the 10 mismatch draws of each corner | | 0.347 LSB (worst of all three corners) | | dacstatic | extracted |
 | leakage current of X, 0.42 V below VCM | | | 0.43 nA | hold | extracted |
 | trim word of the static search, nominal | 16 | 16 | 16 | dacstatic, convert | extracted |
-| trim word of the production procedure on the model, nominal | 15 | 15 | 15 | convert | model |
+| trim word of the production procedure on the model, nominal, chosen at 1.2 V and 27 C | 16 | 16 | 16 | convert | model |
 | trim words chosen in the boundary draws | 16 in all 10 | 16 in 9, 15 in one | 16 in all 10 | dacstatic | extracted |
 | VCM at the first track cycle | 0.4493 V | 0.4491 V | 0.4501 V | convert | extracted |
-| range of LP and LN through the 8 conversions | 0.044 to 0.866 V | 0.043 to 0.861 V | 0.045 to 0.874 V | convert | extracted |
+| range of LP and LN through the 8 conversions | 0.044 to 0.867 V | 0.043 to 0.861 V | 0.045 to 0.874 V | convert | extracted |
 | power split: VDD, VREF, controller | 0.26, 1.07, 1.33 uW | | | power | extracted, controller routed |
 
-The power of the controller comes from OpenSTA on the routed netlist with the switching activity of 200 conversions of its testbench, at the typical Liberty corner. DNL and INL are taken over the whole code range of each draw after the production trim, with the comparator noise left out. SNDR includes the noise and the mismatch of the draw.
+The power of the controller comes from OpenSTA on the routed netlist with the switching activity of 200 conversions of its testbench, at the typical Liberty corner. DNL and INL are taken over the whole code range of each draw after the production trim, with the comparator noise left out. The trim word of each draw is chosen on the array read at the corner's process with 1.2 V and 27 C, and the figures are taken on the array read at the corner. SNDR includes the noise and the mismatch of the draw.
 
 ## Production trim
 
@@ -141,7 +141,7 @@ Averaging over all 31 boundaries keeps a single wide MSB step (such as 511 to 51
 
 ## What is not signed off
 
-Every row of the specification is built and met at every corner in the run above, and signoff/pending holds no row. The following are not signed off or not known:
+Every row of the specification is built and met at every corner in the run above. signoff/pending holds the two rows of the comparator and of the front-end switches, which hold only once those blocks are drawn; their schematics meet both. The following are not signed off or not known:
 
 - The comparator, switches, drivers, controller buffers and the other blocks outside the capacitor core are not drawn, so every figure rests on their schematics with estimated wire loads, and the area of the whole macro is not known.
 - Noise is an estimate from .noise of the comparator at its integration bias plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.

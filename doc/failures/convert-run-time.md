@@ -71,7 +71,7 @@ The testbench now holds the clock for 150 us before its first conversion, so tha
 
 ## Where the time of a run goes, and the guard on the deciding edges only
 
-The brief of this step was to bring the convert testbench to about 8 CPU-minutes a corner, after the last full sign-off run had charged it 97 CPU-minutes (four runs of 463 to 485 s a corner) and the power testbench, on the same deck, 14. It did not get there: the change below cuts the work of a run by 10 % (Newton iterations), and a corner took 15 to 16 CPU-minutes in the runs below, on a machine shared with other jobs.
+The aim was to bring the convert testbench to about 8 CPU-minutes a corner, after the last full sign-off run had charged it 97 CPU-minutes (four runs of 463 to 485 s a corner) and the power testbench, on the same deck, 14. It did not get there: the change below cuts the work of a run by 10 % (Newton iterations), and a corner took 15 to 16 CPU-minutes in the runs below, on a machine shared with other jobs.
 
 ### CPU time depends on the load, iterations do not
 
@@ -135,7 +135,7 @@ The largest change, 0.00006 LSB, is far below the 0.016 LSB judged acceptable be
 | slow_cold | all exact | 0 | 0.043 to 0.834 V | 0.065 to 0.861 V | 0.4490 to 0.4491 V | 228.6, 216.2, 255.3, 235.3 s | 25.2 s | 16.1 CPU-minutes |
 | fast_hot | all exact | 0 | 0.045 to 0.836 V | 0.062 to 0.874 V | 0.4501 V | 260.5, 257.2, 223.4, 216.1 s | 23.0 s | 16.4 CPU-minutes |
 
-The trim word was 16 and the model's production word 15 at every corner. The whole testbench is the user and system time of `signoff sim` (`/usr/bin/time -v`), with the model and the trim search. At typ, the same four runs with the 30 ns window had taken 182 to 223 s an hour earlier for 5 % fewer iterations, which again shows the spread of the machine. The testbench therefore stays at 14 to 16 CPU-minutes a corner in these runs, about twice the 8 minutes aimed for. What is left of a run is transistor evaluation at time points that the circuit's own edges require (the 20 guarded windows, 265 time points at each rising edge, the hold); a further cut needs a cheaper guard that a trip testbench judges as good as the 200 ps grid, or a looser step control than the default, and neither was taken here.
+The trim word was 16 and the model's production word 15 at every corner, since these runs predate the model's repair (design review, R23). The whole testbench is the user and system time of `signoff sim` (`/usr/bin/time -v`), with the model and the trim search. At typ, the same four runs with the 30 ns window had taken 182 to 223 s an hour earlier for 5 % fewer iterations, which again shows the spread of the machine. The testbench therefore stays at 14 to 16 CPU-minutes a corner in these runs, about twice the 8 minutes aimed for. What is left of a run is transistor evaluation at time points that the circuit's own edges require (the 20 guarded windows, 265 time points at each rising edge, the hold); a further cut needs a cheaper guard that a trip testbench judges as good as the 200 ps grid, or a looser step control than the default, and neither was taken here.
 
 The power testbench builds its decks with the same function and was run once at typ after the change: total 2.666 uW (VDD 0.262, VREF 1.069, controller 1.334 uW), against 2.67 uW before; its two runs of two conversions took 252.5 and 262.7 s of CPU, and the whole testbench with the controller's flow 10.3 CPU-minutes (`signoff sim signoff/sar10.toml power --corner typ --samples 0`).
 
