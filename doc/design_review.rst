@@ -209,6 +209,25 @@ limit of the specification was eased.
        moves between edges only as reset asserts, and found every enable pin timed for setup and hold at
        both corners, with the flow script failing on any negative slack.
 
+   * - R21
+     - major
+     - The clean-clone CI run of commit 66a88b0 took 3089 s on 8 cores, and its testbenches about 300
+       CPU-minutes: dacstatic 151 in 33 runs of about 4.6 each, convert 97 in 12 runs of 463 to 485 s, power
+       14. On a machine with two cores that run would take about 2.5 hours, past the 120 minutes at which CI
+       stops, and every block drawn later adds to it.
+     - A mismatch draw of dacstatic reads the search words at 1.2 V and 27 C and, at the corner, only the held
+       and mid-code words. A second ngspice session must read X within 1 uV of the first on a repeated block,
+       which shows that it draws the same devices. The convert deck guards its time step only at the ten
+       falling edges of a conversion at which the comparator decides, with the codes unchanged and XP - XN at
+       every decision within 0.00006 LSB at typ. The model's draws convert all inputs of a call bit by bit
+       together, with every printed figure unchanged. The offset ramp stops at its first decision. The four
+       configurations are signed off side by side. No row, corner, input, sample count or fault was dropped.
+     - `.ci/run` prints the CPU time of every testbench run and of the whole run. The clean-clone CI run named
+       in the README took 1009 s of wall time and 109.0 CPU-minutes on 8 cores. pytest on the draws of
+       dacstatic (tests/test_dacstatic.py), the model (tests/test_model.py) and the run-time table
+       (tests/test_runtime.py). The notes on the run time of the static DAC testbench, the converter and the
+       model give the splits and what else was tried. Convert is still 16 CPU-minutes a corner, twice the 8
+       aimed for.
    * - R22
      - major
      - A review of the sign-off run of commit 66a88b0 found that the model_agreement row compared the
@@ -279,3 +298,12 @@ limit of the specification was eased.
        (tests/test_powerup.py) on the ramp and the reading of the first code. The note on the first code
        after power-up gives every wait and input that was run. The 30 us leave no margin at fast_hot beyond
        the 10 us step of the search.
+   * - R27
+     - minor
+     - The table of the crossing runs predated the resized trim bank, the clock gating, VCM's settling in the
+       convert testbench and its step guard, as it said, so no run showed the converter of this revision
+       beyond the three sign-off corners.
+     - Each block's shortest testbench (track, noise, hold and the static DAC testbench's nominal run) and the
+       whole converter (convert) were run again at the four crossings on the testbenches of this revision.
+     - The crossings table (doc/crossings): every row met, all eight inputs converted exactly and both trim
+       words 16 at every crossing. These runs stay outside CI.

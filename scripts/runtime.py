@@ -48,9 +48,14 @@ def corner_of(name):
 
 
 def collect(run):
-    """Seconds and run counts by (bench, corner) for one sign-off folder, and the folders that gave nothing."""
+    """Seconds and run counts by (bench, corner) for one sign-off folder, and the folders that gave nothing.
+
+    The reruns of a planted fault are counted under the bench's name with the fault's after it.
+    """
     seconds, counts, missing = defaultdict(float), defaultdict(int), []
-    for folder in sorted(Path(run).glob("spec/*/*")):
+    folders = [(folder, "") for folder in sorted(Path(run).glob("spec/*/*"))]
+    folders += [(folder, folder.parents[3].name) for folder in sorted(Path(run).glob("faults/*/run/spec/*/*"))]
+    for folder, fault in folders:
         if not folder.is_dir():
             continue
         try:
@@ -58,7 +63,8 @@ def collect(run):
         except ValueError as error:
             missing.append(f"{folder}: {error}")
             continue
-        key = (folder.parent.name, corner_of(folder.name))
+        bench = f"{folder.parent.name} ({fault})" if fault else folder.parent.name
+        key = (bench, corner_of(folder.name))
         seconds[key] += value
         counts[key] += 1
     return seconds, counts, missing
@@ -75,12 +81,12 @@ def main():
 
     # Print one row a testbench and corner
     total, failed = 0.0, []
-    print(f"{'run':10} {'testbench':12} {'corner':10} {'runs':>4} {'CPU min':>8}")
+    print(f"{'run':10} {'testbench':36} {'corner':10} {'runs':>4} {'CPU min':>8}")
     for run in runs:
         seconds, counts, missing = collect(run)
         failed += missing
         for (bench, corner), value in sorted(seconds.items()):
-            print(f"{run.name:10} {bench:12} {corner:10} {counts[bench, corner]:4d} {value / 60:8.2f}")
+            print(f"{run.name:10} {bench:36} {corner:10} {counts[bench, corner]:4d} {value / 60:8.2f}")
             total += value
     print(f"testbenches in all: {total / 60:.1f} CPU-minutes")
     for line in failed:

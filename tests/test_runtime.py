@@ -41,3 +41,12 @@ def test_collect_sums_samples_and_lists_runs_without_a_time(tmp_path):
     assert seconds == {("dacstatic", "typ"): pytest.approx(90.0)}
     assert counts[("dacstatic", "typ")] == 2
     assert len(missing) == 1 and "track" in missing[0]
+
+
+def test_collect_names_the_reruns_of_a_fault(tmp_path):
+    folder = tmp_path / "faults" / "comp_narrow_pair" / "run" / "spec" / "noise" / "fast_hot"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Total analysis time (seconds) = 12\n")
+    seconds, counts, missing = runtime.collect(tmp_path)
+    assert seconds == {("noise (comp_narrow_pair)", "fast_hot"): pytest.approx(12.0)}
+    assert not missing

@@ -18,7 +18,7 @@ What sets the design apart is the trimmed bridge. Each side joins its two 5-bit 
 
 ## Results
 
-The figures in this section come from the whole sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit CIREV, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout by Magic and estimated wire loads outside it, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The comparator, switches, drivers and controller buffers are not drawn, so they are schematics in every row. The datasheet (doc/datasheet.md) gives the same figures for an integrator, with the reported figures, the timing, the production trim and the plots.
+The figures in this section come from the whole sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit 30109c6, whose later commits change only documents, plots and the script that lists the CPU time of each testbench, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout by Magic and estimated wire loads outside it, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The comparator, switches, drivers and controller buffers are not drawn, so they are schematics in every row. The datasheet (doc/datasheet.md) gives the same figures for an integrator, with the reported figures, the timing, the production trim and the plots.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The figures in this section come from the whole sign-off run inside a clean-clon
 | leakage of X over 3 us, referred to the input (project row) | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | extracted |
 | first code after power-up, RST_N released 30 us after a 10 us ramp, input at code 20 (project row) | at most 1 LSB | 0 | 0 | 0 | extracted |
 | SNDR, worst draw (stretch) | at least 56 dB | 59.60 | 60.21 | 58.85 | model |
-| comparator offset, sigma of 30 draws (reported) | none | OFFSET mV | | | schematic |
+| comparator offset, sigma of 30 draws (reported) | none | 2.52 mV | | | schematic |
 | controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
 | upsets of the controller's state left without an EOC (project row) | 0 | 0 of 192 | | | RTL |
 | controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.286 ns, 0.118 ns | | | routed |
@@ -52,7 +52,7 @@ The sign-off command `signoff` judges these rows against the specification's lim
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with the OSDI models of the PDK and d_cosim, Icarus Verilog 13, Yosys with read_slang, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11, and the sign-off command `signoff`, which the project needs and does not contain.
 
-Set up the Python packages, then build the controller and run the conversion testbench at typ (eight DC inputs on the whole converter, about 6 minutes on four cores). `make convert` builds the Python packages itself when they are missing, so the `make setup` line is optional:
+Set up the Python packages, then build the controller and run the conversion testbench at typ (eight DC inputs on the whole converter, about 5 minutes on four cores). `make convert` builds the Python packages, the controller and the capacitor core itself when they are missing, so the `make setup` line is optional:
 
 ```
 make setup
@@ -156,7 +156,29 @@ Four faults are planted in copies of the project and must be caught: the control
 
 ## Run time
 
-The clean-clone CI run named above took 29 minutes of wall time (1739 s) on 8 cores with an empty HOME, against the 30 minutes aimed for. The longest testbench is convert, whose four runs of two conversions took 278 to 300 s of CPU each and whose trim search took 22 to 25 s, 19.5 to 19.9 CPU-minutes a corner, just within the 20 CPU-minutes aimed for. The static DAC testbench is the largest in total, 79 CPU-minutes for its 33 runs. A second clean-clone CI run, of the commit that adds the model testbench's printed line, gave the same figures in every row and took 27 minutes (1614 s), with convert at 18.7 to 19.3 CPU-minutes a corner. The note on the converter's run time gives what was tried. Since those runs the convert deck guards only the ten falling clock edges of each conversion at which the comparator decides, which cuts the Newton iterations of each of its runs (and of the power testbench's) by about 10 %, with the codes and XP − XN at every decision unchanged. Single-corner runs of convert after that change took 14 to 16 CPU-minutes a corner on a machine shared with other jobs, where the CPU time of the same deck varied by about a quarter from run to run, so the CPU figures of different runs compare poorly; the note gives the split of a run and the load-independent counts. The powerup testbench takes about 3.5 CPU-minutes a corner. The static DAC testbench's mismatch draws now read at the corner only the words that their rows need, which takes a draw at slow_cold from 124 to 34 CPU-seconds of ngspice on the extracted array (`signoff sim signoff/sar10.toml dacstatic --corner slow_cold --samples 2`). The note on the static DAC testbench's run time gives the figures.
+The clean-clone CI run named above took 1009 s (16.8 minutes) of wall time on 8 cores with an empty HOME, and 109.0 CPU-minutes in all, the user and system time of `.ci/run` and all its children, which it prints at its end. The four configurations are signed off side by side. Their sign-off runs took 955 s and 105.5 CPU-minutes (sar10), 154 s and 1.3 CPU-minutes (frontend), 21 s and 0.9 CPU-minutes (cdac, with its layout checks and the LVS rerun of its planted fault) and 19 s and 0.4 CPU-minutes (comp). The rest went to the Python packages, the build and pytest. At this rate a machine with two cores needs about an hour for the whole run.
+
+`.ci/run` also prints the CPU time of every testbench run, which scripts/runtime.py reads from the run logs, the shell's `times` of each command testbench and ngspice's analysis time of each deck. The table gives those CPU-minutes for the same run, with the reruns of the planted faults under the testbench that they rerun.
+
+| Configuration | Testbench | typ | slow_cold | fast_hot | Total |
+|---|---|---|---|---|---|
+| cdac | array | 0.2 (10 draws) | 0.2 (10 draws) | 0.2 (10 draws) | 0.6 |
+| comp | noise | 0.3 | 0.3 | 0.2 | 0.8 |
+| frontend | track | | 2.4 | | 2.4 |
+| sar10 | convert | 16.0 | 15.8 | 15.8 | 47.6 |
+| sar10 | dacstatic (nominal run and 10 draws) | 7.0 | 9.7 | 9.6 | 26.2 |
+| sar10 | power | 8.8 | | | 8.8 |
+| sar10 | powerup | 3.5 | 3.4 | 3.5 | 10.4 |
+| sar10 | offset (30 draws) | 5.7 | | | 5.7 |
+| sar10 | track | | 2.3 | | 2.3 |
+| sar10 | model | 0.5 | 0.5 | 0.6 | 1.6 |
+| sar10 | model, fault cdac_wires_lp_prefix | 0.5 | 0.7 | 0.7 | 1.9 |
+| sar10 | flow | 1.5 | | | 1.5 |
+| sar10 | noise | 0.1 | 0.1 | 0.2 | 0.4 |
+| sar10 | noise, fault comp_narrow_pair | 0.1 | 0.1 | 0.1 | 0.4 |
+| sar10 | hold, logic, reset, upset, and logic under the fault logic_last_decision | under 0.1 | | | under 0.1 |
+
+The figures of the decks leave out ngspice's parsing and set-up, so the hold testbench reads under a second a corner, although each run takes about 3 s. CPU time on these machines rises with the load. The same comparator deck took 7.6 s alone and 14 s with seven others beside it, and the convert runs took 278 to 300 s in one earlier sign-off and 463 to 485 s in another of the same code, so compare figures of different runs with care. The longest testbench is convert, whose four runs of two conversions took 225 to 236 s of CPU each, with a trim search of 23 to 25 s, 15.8 to 16.0 CPU-minutes a corner. Its runs are dominated by transistor evaluation at the time points that the clock edges and the comparator's step guard require (see the note on the converter's run time). The static DAC testbench reads every trim word only in its nominal run, and a mismatch draw reads at the corner only the words that its rows need (see the note on the static DAC testbench's run time). The model's draws convert all inputs of a call bit by bit together (see the note on the model's run time).
 
 ## Documents
 

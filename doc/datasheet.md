@@ -81,7 +81,7 @@ TRIM is a static input. Change it only while the part is held in reset or while 
 
 ## Electrical characteristics
 
-The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit CIREV, unless a row names another run. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
+The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit 30109c6, unless a row names another run. Later commits change only documents, plots and the script that lists the CPU time of each testbench. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|---|
@@ -114,7 +114,7 @@ The following figures are reported and gate nothing:
 
 | Figure | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|
-| comparator offset, sigma of 30 mismatch draws | OFFSET mV | | | offset | schematic |
+| comparator offset, sigma of 30 mismatch draws | 2.52 mV | | | offset | schematic |
 | worst single boundary step, nominal, which no trim reaches | 0.084 LSB | 0.119 LSB | 0.205 LSB | dacstatic | extracted |
 | worst single boundary step in the 10 mismatch draws of each corner | | 0.347 LSB (worst of all three corners) | | dacstatic | extracted |
 | leakage current of X, 0.42 V below VCM | | | 0.43 nA | hold | extracted |
