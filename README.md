@@ -115,7 +115,7 @@ The bank capacitors are 1.67 um MIMs as the PCell draws them, except that the to
 
 The script takes the unit side (`--unit`, 9 by default) and the lengths of the range shunts (`--shunts 9,9,6.7` by default; each shunt is as wide as the unit) as options. The schematic cells/cdac.spice must be changed to match. The third shunt is cut to 6.7 um so that word 16 sits at the centre of the bank in the whole converter, where L also carries the top-plate switch and the wire to it.
 
-`signoff run signoff/cdac.toml` checks the core with the kit's KLayout decks, Magic and netgen, extracts its capacitance and runs the array testbench on the extracted netlist. The testbench drives each plate through 7.7 kOhm, the on-resistance of a driver's PMOS at slow_cold, and finds the boundary error of trim words 0, 16 and 31 by superposition of AC responses at 100 kHz. The figures below are from the extracted layout, in the run `signoff run signoff/cdac.toml` of the clean-clone CI run of this revision (10 mismatch draws at typ).
+`signoff run signoff/cdac.toml` checks the core with the kit's KLayout decks, Magic and netgen, extracts its capacitance and runs the array testbench on the extracted netlist. The testbench drives each plate through 7.7 kOhm, the on-resistance of a driver's PMOS at slow_cold, and finds the boundary error of trim words 0, 16 and 31 by superposition of AC responses at 100 kHz. The figures below are from the extracted layout, in the run `signoff run signoff/cdac.toml` of the clean-clone CI run named above (10 mismatch draws at each corner).
 
 | Figure | Value |
 |---|---|
@@ -124,9 +124,9 @@ The script takes the unit side (`--unit`, 9 by default) and the lengths of the r
 | wiring capacitance, whole core | 2876 fF |
 | wiring capacitance to VSS of XP, XN | 69.8 fF each |
 | wiring capacitance to VSS of LP, LN | 95.8 fF each |
-| boundary error at word 16, worst of the draws (limit at most 3 LSB) | 0.114 LSB (0.057 to 0.114) |
-| boundary error at word 0, draws | +3.78 to +3.84 LSB |
-| boundary error at word 31, draws | -3.82 to -3.77 LSB |
+| boundary error at word 16, worst of the draws (limit at most 3 LSB) | 0.114 LSB at typ (0.057 to 0.114), 0.146 at slow_cold (0.088 to 0.146), 0.075 at fast_hot (0.018 to 0.075) |
+| boundary error at word 0, draws | +3.78 to +3.84 LSB at typ, +3.73 to +3.90 LSB at every corner |
+| boundary error at word 31, draws | -3.82 to -3.77 LSB at typ, -3.83 to -3.75 LSB at every corner |
 
 The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole converter, with the top-plate switch and its wire on L, the static DAC testbench reads 0.001 LSB there (`signoff sim signoff/sar10.toml dacstatic --corner typ --samples 0`).
 
