@@ -156,7 +156,7 @@ Four faults are planted in copies of the project and must be caught: the control
 
 ## Run time
 
-The clean-clone CI run named above took 1009 s (16.8 minutes) of wall time on 8 cores with an empty HOME, and 109.0 CPU-minutes in all, the user and system time of `.ci/run` and all its children, which it prints at its end. The four configurations are signed off side by side. Their sign-off runs took 955 s and 105.5 CPU-minutes (sar10), 154 s and 1.3 CPU-minutes (frontend), 21 s and 0.9 CPU-minutes (cdac, with its layout checks and the LVS rerun of its planted fault) and 19 s and 0.4 CPU-minutes (comp). The rest went to the Python packages, the build and pytest. At this rate a machine with two cores needs about an hour for the whole run.
+The clean-clone CI run named above took 1009 s (16.8 minutes) of wall time on 8 cores with an empty HOME, and 109.0 CPU-minutes in all, the user and system time of `.ci/run` and all its children, which it prints at its end. The four configurations are signed off side by side. Their sign-off runs took 955 s and 105.5 CPU-minutes (sar10), 154 s and 1.3 CPU-minutes (frontend), 21 s and 0.9 CPU-minutes (cdac, with its layout checks and the LVS rerun of its planted fault) and 19 s and 0.4 CPU-minutes (comp). The rest went to the Python packages, the build and pytest. At this rate a machine with two cores needs about an hour for the whole run. A second clean-clone CI run, of commit 7bc4882, which changes only documents, plots and the run-time table's script, gave the same figure in every row and took 1084 s and 117.2 CPU-minutes, so the margin to the 120 CPU-minutes aimed for is small and moves with the machine's load.
 
 `.ci/run` also prints the CPU time of every testbench run, which scripts/runtime.py reads from the run logs, the shell's `times` of each command testbench and ngspice's analysis time of each deck. The table gives those CPU-minutes for the same run, with the reruns of the planted faults under the testbench that they rerun.
 
