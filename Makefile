@@ -79,7 +79,7 @@ datasheet: setup layout-png $(RUN)/report.json
 # Make a sign-off run of its own when there is none to draw from.
 build/signoff/sar10/report.json:
 	$(MAKE) setup all
-	signoff run signoff/sar10.toml
+	bash scripts/signoff_all.sh signoff/sar10.toml
 
 clean:
 	rm -rf build spec

@@ -5,8 +5,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -125,31 +123,11 @@ def measures(wait):
         f"meas tran {node}_min min v(xdut.{node}) {window}" for node in ("xp", "xn")]
 
 
-def code_from_environment():
-    """The input code: POWERUP_CODE if set (for comparing inputs), else CODE."""
-    text = os.environ.get("POWERUP_CODE", "").strip()
-    code = int(text) if text else CODE
-    if not 0 < code < 1023:
-        raise ValueError("POWERUP_CODE must lie between 1 and 1022")
-    return code
-
-
-def wait_from_environment():
-    """The wait in seconds: POWERUP_WAIT_US if set (for searching the shortest wait), else the datasheet's."""
-    text = os.environ.get("POWERUP_WAIT_US", "").strip()
-    wait = float(text) * 1e-6 if text else WAIT
-    if wait < 0:
-        raise ValueError("POWERUP_WAIT_US must not be negative")
-    return wait
-
-
-def main():
+def run(wait, code, guard_every_edge=False):
+    """Power up, release RST_N after wait seconds, convert code and print the figures."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    wait = wait_from_environment()
-    code = code_from_environment()
-    guard_every_edge = os.environ.get("POWERUP_GUARD", "decisions") == "every"
     from benches import trimsearch
     word = trimsearch.word_at_trim_conditions(folder)
     print(f"trim word {word}", flush=True)
@@ -168,6 +146,10 @@ def main():
     print(f"wait_us = {wait * 1e6:g}")
     for name in names:
         print(f"{name} = {found[name]:.4f}")
+
+
+def main():
+    run(WAIT, CODE)
 
 
 if __name__ == "__main__":

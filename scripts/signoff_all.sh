@@ -6,6 +6,14 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build
 
+# Note the commit and whether its sources were changed, for the datasheet plots
+commit=$(git rev-parse HEAD 2>/dev/null || echo unknown)
+if [[ $commit != unknown && -z $(git status --porcelain -- cells benches model layout rtl signoff 2>/dev/null) ]]; then
+  sources=clean
+else
+  sources=modified
+fi
+
 # Start every configuration at once, since the small ones would otherwise leave cores idle
 pids=()
 names=()
@@ -24,6 +32,8 @@ done
 status=0
 for index in "${!pids[@]}"; do
   wait "${pids[$index]}" || status=1
+  folder="build/signoff/${names[$index]}"
+  [[ -d $folder ]] && printf 'commit %s\nsources %s\n' "$commit" "$sources" > "$folder/source.txt"
 done
 for name in "${names[@]}"; do
   echo "== signoff run signoff/$name.toml"

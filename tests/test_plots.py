@@ -2,6 +2,7 @@
 
 import gzip
 import json
+import subprocess
 
 import numpy as np
 import pytest
@@ -249,3 +250,52 @@ def test_every_missing_input_is_named(tmp_path):
     assert "model_parameters.json" in message and "convert_waves.txt.gz" in message
     assert all(corner in message for corner in plots.CORNERS)
     assert "model/typ/command.log" not in message
+
+
+# run's commit
+
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
+
+
+def test_run_commit_is_read(tmp_path):
+    (tmp_path / "source.txt").write_text(f"commit {COMMIT}\nsources clean\n")
+    assert plots.read_source(tmp_path) == COMMIT
+
+
+@pytest.mark.parametrize("text", [f"commit {COMMIT}\nsources modified\n", f"commit {COMMIT[:12]}\nsources clean\n",
+                                  "commit unknown\nsources clean\n", f"commit {COMMIT}\n", ""])
+def test_modified_or_garbled_run_commit_fails(tmp_path, text):
+    (tmp_path / "source.txt").write_text(text)
+    with pytest.raises(ValueError):
+        plots.read_source(tmp_path)
+
+
+def test_missing_run_commit_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        plots.read_source(tmp_path)
+
+
+class FakeGit:
+    """Answers git calls from a table of (first word, return code, output)."""
+
+    def __init__(self, answers):
+        self.answers = answers
+
+    def __call__(self, words, **_):
+        code, output = self.answers[words[3]]
+        return subprocess.CompletedProcess(words, code, stdout=output, stderr="")
+
+
+def test_current_run_is_accepted():
+    plots.check_current(COMMIT, FakeGit({"merge-base": (0, ""), "diff": (0, ""), "status": (0, "")}))
+
+
+@pytest.mark.parametrize("answers", [
+    {"merge-base": (1, ""), "diff": (0, ""), "status": (0, "")},
+    {"merge-base": (0, ""), "diff": (0, "cells/comp.spice\n"), "status": (0, "")},
+    {"merge-base": (0, ""), "diff": (128, ""), "status": (0, "")},
+    {"merge-base": (0, ""), "diff": (0, ""), "status": (0, " M model/array.py\n")},
+])
+def test_stale_run_is_refused(answers):
+    with pytest.raises(ValueError):
+        plots.check_current(COMMIT, FakeGit(answers))

@@ -1,9 +1,18 @@
 """The power-up testbench's ramps, timing and reading of the first code."""
 
+import importlib.util
+
 import numpy as np
 import pytest
 
+from pathlib import Path
+
 from benches import convert, powerup
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("powerup_search", ROOT / "scripts" / "powerup_search.py")
+powerup_search = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(powerup_search)
 
 
 def flat(points):
@@ -130,16 +139,24 @@ def test_first_code_after_release_is_read(tmp_path):
     assert convert.read_codes(tmp_path / "powerup_codes.txt", 1.2, 1, after=30e-6) == [1003]
 
 
-def test_wait_and_code_from_the_environment(monkeypatch):
-    monkeypatch.delenv("POWERUP_WAIT_US", raising=False)
-    monkeypatch.delenv("POWERUP_CODE", raising=False)
-    assert powerup.wait_from_environment() == powerup.WAIT
-    assert powerup.code_from_environment() == powerup.CODE
-    monkeypatch.setenv("POWERUP_WAIT_US", "50")
-    assert powerup.wait_from_environment() == pytest.approx(50e-6)
-    monkeypatch.setenv("POWERUP_WAIT_US", "-1")
+def test_signed_off_bench_reads_no_switch():
+    text = (ROOT / "benches" / "powerup.py").read_text()
+    assert "POWERUP_" not in text and "environ.get" not in text.replace('environ.get("SIGNOFF_DIR"', "")
+
+
+def test_search_settings_default_to_the_datasheet():
+    assert powerup_search.settings({}) == (pytest.approx(powerup.WAIT), powerup.CODE, False)
+
+
+def test_search_settings_from_at():
+    wait, code, guard = powerup_search.settings({"SIGNOFF_WAIT_US": "20.0", "SIGNOFF_CODE": "1003.0",
+                                                 "SIGNOFF_GUARD_EVERY": "1"})
+    assert (wait, code, guard) == (pytest.approx(20e-6), 1003, True)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_WAIT_US", "-1"), ("SIGNOFF_CODE", "1023"),
+                                         ("SIGNOFF_CODE", "20.5"), ("SIGNOFF_GUARD_EVERY", "2"),
+                                         ("SIGNOFF_WAIT_US", "ten")])
+def test_search_settings_refuse_bad_values(name, value):
     with pytest.raises(ValueError):
-        powerup.wait_from_environment()
-    monkeypatch.setenv("POWERUP_CODE", "1023")
-    with pytest.raises(ValueError):
-        powerup.code_from_environment()
+        powerup_search.settings({name: value})
