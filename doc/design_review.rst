@@ -9,7 +9,7 @@ and two changes of the architecture were each read by a reviewer who had no part
 specification and the change: the 9 x 9 um unit, read before the switches around it were sized (R10, R11), and the
 shared sampling predriver with the comparator's output clear, read after its first build (R19). The clock
 gating of the controller was read the same way after its first build (R20). A review of the sign-off run of
-commit 66a88b0, with its logs, added R21 to R27. Every fix below is in the design or its testbenches, and no
+commit 66a88b0, with its logs, added R21 to R27, and one of commit a827ab3 added R28 to R32. Every fix below is in the design or its testbenches, and no
 limit of the specification was eased.
 
 .. list-table::
@@ -307,3 +307,28 @@ limit of the specification was eased.
        whole converter (convert) were run again at the four crossings on the testbenches of this revision.
      - The crossings table (doc/crossings): every row met, all eight inputs converted exactly and both trim
        words 16 at every crossing. These runs stay outside CI.
+   * - R28
+     - major
+     - The row powerup_first_code allowed 1 LSB, and with RST_N released at once the first code of the input
+       at code 20 was 20, 20 and 21 at the three corners, so the row held at every wait and did not hold the
+       datasheet's 30 us. The testbench also read POWERUP_WAIT_US, POWERUP_CODE and POWERUP_GUARD from the
+       environment, so an environment could change what the gating row judged.
+     - The row now allows 0 LSB: the first code must equal the code that convert gives for the same input
+       at the same corner, which is the ideal code 20 at every corner. The signed-off testbench has no
+       switch. Other waits, inputs and the guard on every edge are runs of the configuration
+       doc/searches/powerup.toml, which CI does not run, through scripts/powerup_search.py and the values
+       of ``--at``.
+     - powerup_first_code at every corner. A run with a wait of 20 us at fast_hot
+       (``signoff sim doc/searches/powerup.toml powerup_search --corner fast_hot --at wait_us=20``) gave
+       code 21, 1 LSB, which misses the row, with VCM at 0.4117 V at the first track cycle. pytest refuses
+       any ``POWERUP_`` switch in benches/powerup.py.
+   * - R32
+     - minor
+     - The committed plots named the absolute path of the run folder on the machine that drew them, and
+       ``make datasheet`` drew from whatever run lay in build/, even one of an older revision.
+     - scripts/signoff_all.sh writes the commit of each sign-off run, and whether its sources (cells,
+       benches, model, layout, rtl, signoff) had uncommitted changes, into the run folder. scripts/plots.py
+       names that commit and the bench and corner in every footer, and refuses a run with changed sources,
+       a run whose commit is not an ancestor of HEAD, or one whose sources differ from HEAD's.
+     - pytest (tests/test_plots.py) on a current run, a missing or garbled commit, a run with modified
+       sources, a commit that is no ancestor and changed sources since the run.

@@ -35,7 +35,7 @@ The figures in this section come from the whole sign-off run inside a clean-clon
 | power at 1.2 V, 27 C | at most 6 uW | 2.67 | | | extracted and routed controller |
 | model codes against transistor codes | within 1 LSB | 0 | 0 | 0 | model and extracted |
 | leakage of X over 3 us, referred to the input (project row) | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | extracted |
-| first code after power-up, RST_N released 30 us after a 10 us ramp, input at code 20 (project row) | at most 1 LSB | 0 | 0 | 0 | extracted |
+| first code after power-up, RST_N released 30 us after a 10 us ramp, input at code 20 (project row) | 0 LSB from the code of convert | 0 | 0 | 0 | extracted |
 | SNDR, worst draw (stretch) | at least 56 dB | 59.60 | 60.21 | 58.85 | model |
 | comparator offset, sigma of 30 draws (reported) | none | 2.52 mV | | | schematic |
 | controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
@@ -140,7 +140,6 @@ The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole c
 | noise | deck | .noise of the comparator at its integration bias, plus kT/C of X, both referred to the input by the gain from the array |
 | offset | deck | slow ramp across the comparator up to its first decision, 30 mismatch samples |
 | power | command | four conversions on transistors, plus OpenSTA on the routed controller |
-| powerup | command | VDD, VREF, the inputs and the logic levels ramp from 0 V in 10 us with RST_N low and the clock running, RST_N released 30 us later, then the first conversion of code 20 (row powerup_first_code of the project's own) |
 | powerup | command | VDD, VREF, the inputs and the logic levels ramp from 0 V in 10 us with the 1 MHz clock running and RST_N low, RST_N is released 30 us after the ramp (the datasheet's wait), then the first conversion of an input at code 20 (project row powerup_first_code) |
 | model | command | array by AC runs of the sampling unit and the termination at all 32 trim words, and leakage of X and L by DC runs, at the corner and again at 1.2 V and 27 C, then 200 mismatch draws, each trimmed on the second reading and judged on the first |
 | hold | deck | leakage of X through its off switches, X 0.42 V below VCM for 3 us, on the capacitance and gain of X read from the array (row hold_leakage) |

@@ -96,7 +96,7 @@ The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/ru
 | input-referred noise, kT/C and comparator | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | noise | extracted array, comparator estimate from .noise |
 | power at 1.2 V, 27 C | at most 6 uW | 2.67 uW | | | power | extracted, controller routed |
 | model codes against transistor codes, 8 DC inputs | within 1 LSB | 0 | 0 | 0 | convert | model and extracted |
-| first code after power-up, input at code 20, RST_N released 30 us after the 10 us ramp (a row of the project's own) | within 1 LSB | 0 | 0 | 0 | powerup | extracted |
+| first code after power-up, input at code 20, RST_N released 30 us after the 10 us ramp (a row of the project's own) | 0 LSB from the code of convert | 0 | 0 | 0 | powerup | extracted |
 | SNDR, worst of 200 draws (stretch) | at least 56 dB | 59.60 | 60.21 | 58.85 | model | model |
 | controller testbench, failures in 3000 conversions | 0 | 0 | | | logic | RTL |
 | unknown outputs after reset | 0 | 0 | | | reset | RTL |

@@ -29,7 +29,7 @@ Code 20 is the input that showed VCM longest. For a code near 0 the trials of th
 
 ## Fix
 
-The datasheet asks for RST_N to be held low for at least 30 us after VDD and VREF have reached their values, the shortest wait in steps of 10 us that gave the right first code of code 20 at every corner. The powerup testbench releases RST_N after that wait (benches/powerup.py, WAIT), converts code 20 and gives the project row powerup_first_code (distance from the ideal code, at most 1 LSB) at every corner:
+The datasheet asks for RST_N to be held low for at least 30 us after VDD and VREF have reached their values, the shortest wait in steps of 10 us that gave the right first code of code 20 at every corner. The powerup testbench releases RST_N after that wait (benches/powerup.py, WAIT), converts code 20 and gives the project row powerup_first_code at every corner. The row holds the first code to the code that convert gives for the same input at the same corner, which is the ideal code 20, so it allows no error:
 
 | Corner | First code | Error | VCM at the first track cycle | XN lowest | CPU of the ngspice run | Whole testbench |
 |---|---|---|---|---|---|---|
@@ -49,4 +49,10 @@ The clock runs through the wait, so every microsecond of wait costs about 215 ti
 signoff sim signoff/sar10.toml powerup --corner typ --out build/signoff/powerup_typ
 ```
 
-and the same with `--corner slow_cold` and `--corner fast_hot`. The other waits and inputs of the tables came from the same command with `POWERUP_WAIT_US` (the wait in us) and `POWERUP_CODE` set, and the guard comparison with `POWERUP_GUARD=every`. The comparison of XP - XN with the convert deck came from a copy of the powerup deck at fast_hot with XP and XN written out.
+and the same with `--corner slow_cold` and `--corner fast_hot`. The other waits and inputs of the tables came from earlier versions of the testbench, which read the wait, the code and the guard from the environment. The signed-off testbench now has no such switch, and a search runs in a configuration of its own outside CI, for example:
+
+```
+signoff sim doc/searches/powerup.toml powerup_search --corner fast_hot --at wait_us=20 --out build/signoff/powerup20
+```
+
+`--at code=1003` sets the input and `--at guard_every=1` the guard on every falling edge. On the revision that holds the row to the code of convert (design review, R28), that run gave code 21 at fast_hot with a wait of 20 us, which misses the row. The comparison of XP - XN with the convert deck came from a copy of the powerup deck at fast_hot with XP and XN written out.
