@@ -43,12 +43,15 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv
 	mkdir -p build/synth
 	yosys -q -p "read_liberty -lib $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; read_slang $<; synth -top sar_ctrl; dfflibmap -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; abc -liberty $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; opt_clean; write_verilog -noattr $@"
 
-# capacitor core layout and its picture
+# capacitor core and comparator layouts and their pictures
 layout: setup
 	$(VENV)/bin/python layout/cdac.py --out build/layout/cdac.gds
+	$(VENV)/bin/python layout/comp.py --out build/layout/comp.gds
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py --gds build/layout/comp.gds --out doc/plots/comp_layout.png --width 800 \
+	  --layers 1/0,5/0,31/0,8/0,10/0,30/0,50/0,36/0,126/0
 
 flow:
 	FLOW_WORK=$(CURDIR)/build/flow bash flow/run.sh

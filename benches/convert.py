@@ -19,10 +19,16 @@ PERIOD = 1e-6
 CYCLES = 12
 # Hold the clock after its first pulse while VCM settles. The operating point is solved before the
 # controller has set its outputs, so the first pulse moves every bottom plate at once and moved VCM
-# by as much as 0.24 V (fast_hot), which its divider takes back with a time constant of about 30 us
-# in track at typ.
-SETTLE = 150e-6
+# by as much as 0.24 V (fast_hot), which its divider alone takes back with a time constant of about
+# 30 us in track at typ. A bench pull of VCM to half of VREF through PULL_RESISTANCE takes the kick
+# back within a few microseconds instead, and fades out between PULL_FADE_START and PULL_FADE_END, so
+# it carries no current while the converter converts. The power-up testbench shows the divider's own
+# settling.
+SETTLE = 20e-6
 FIRST_TRACK = 3.5e-6 + SETTLE
+PULL_RESISTANCE = 10e3
+PULL_FADE_START = 4e-6
+PULL_FADE_END = 6e-6
 TEST_CODES = [20, 150, 333, 511, 512, 700, 888, 1003]
 TEMPERATURE_CODES = {333, 700}
 # Split the inputs into runs of two conversions that go in parallel, one ngspice thread each.
@@ -180,6 +186,13 @@ def guard_lines(edges):
     return ["* time-step guard, on its own node", f"Vfine fine 0 {fine_steps(edges)}", "Rfine fine 0 1meg"]
 
 
+def pull_lines():
+    """The bench pull of VCM, on its own envelope node, which fades to zero before the running clock."""
+    envelope = f"pwl(0 1 {PULL_FADE_START:.9g} 1 {PULL_FADE_END:.9g} 0)"
+    return ["* VCM pull while the clock is held", f"Vpull pull 0 {envelope}", "Rpull pull 0 1meg",
+            f"Bpull xdut.vcm 0 i=v(pull)*(v(xdut.vcm)-0.5*v(vref))/{PULL_RESISTANCE:g}"]
+
+
 def converter_lines():
     """The converter with 10 fF on each output."""
     trim = " ".join(f"trim{bit}" for bit in range(5))
@@ -220,6 +233,7 @@ def deck(header, netlist, word, vdd, codes, measures, stem="convert", waves=None
         logic_lines(clock(stop), f"pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 5e-9:.9g} {{vdd}})", pwl(select),
                     [f"{vdd * ((word >> bit) & 1):.4g}" for bit in range(5)]),
         guard_lines(decision_edges(len(codes))),
+        pull_lines(),
         converter_lines(),
     ]
     ic = [

@@ -6,7 +6,17 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+# Keep numpy on one thread, since sign-off runs several testbenches side by side.
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+from model import draws, extract  # noqa: E402
 
 BITS = 10
 WORDS = 32
@@ -496,6 +506,52 @@ def single_steps(x, held, lsb):
     return boundary_steps(0.0, lsb_array, msb, 1.0)
 
 
+# model against the transistors
+
+def model_words(held):
+    """The held word and the words either side of it, as far as the bank reaches."""
+    if not 0 <= held < WORDS:
+        raise ValueError(f"word {held} out of range")
+    return [word for word in (held, held - 1, held + 1) if 0 <= word < WORDS]
+
+
+def model_delta(model, measured, words):
+    """Largest |model - transistors| of the boundary errors at the words, in LSB."""
+    if not words:
+        raise ValueError("no words to compare")
+    missing = [word for word in words if word not in model or word not in measured]
+    if missing:
+        raise ValueError(f"words {missing} lack a boundary error on the model or on transistors")
+    return max(abs(_number(model[word]) - _number(measured[word])) for word in words)
+
+
+def model_errors(folder, header, netlist, words):
+    """Boundary error at the corner of each word on the model, with the array read from the same corner.
+
+    The model reads the array by AC runs of the sampling unit and the termination, as its own
+    testbench does, but only at the corner, since the words are given.
+    """
+    print("reading the model's array at the corner", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters = extract.parameters(folder, header, netlist, os.environ.get("SIGNOFF_CAP", "typ"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice used {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s of CPU "
+          "for the model's array", flush=True)
+    _, _, error_at = draws.trimmed_pair(parameters, word=words[0])
+    return {word: error_at(word) for word in words}
+
+
+def compare_model(folder, header, netlist, held, errors):
+    """Print the model's boundary error beside the transistors' at the held word and its neighbours."""
+    words = model_words(held)
+    model = model_errors(folder, header, netlist, words)
+    measured = dict(enumerate(errors))
+    for word in sorted(words):
+        print(f"word {word}: boundary error {model[word]:+.4f} LSB on the model, {measured[word]:+.4f} LSB on "
+              "transistors", flush=True)
+    return model_delta(model, measured, words)
+
+
 def environment():
     """Run folder, header, netlist, supply and temperature, and the draw's seed (empty in the nominal run)."""
     try:
@@ -524,6 +580,10 @@ def nominal(folder, header, netlist, vdd, temp):
     print(f"trim_step_lsb = {trim_step(errors):.4f}")
     print(f"trim_word = {word}")
     print(f"worst_single_step_lsb = {abs(worst(steps)):.4f}")
+
+    # Compare the model at the same words
+    delta = compare_model(folder, header, netlist, word, errors)
+    print(f"model_boundary_delta_lsb = {delta:.4f}")
 
 
 def draw(folder, header, netlist, vdd, temp):

@@ -35,20 +35,53 @@ stop when time > 1.5u when v(out) > 0.9
 tran 0.5n 62u 0 2n
 
 * find the first decision that sets OUT
-let mid = v(vdd)[0] / 2
-meas tran t_flip when v(out)=mid rise=1 td=1.5u
+let mid_level = v(vdd)[0] / 2
+meas tran t_flip when v(out)=mid_level rise=1 td=1.5u
 
 * Read the input just before that decision starts, since kickback disturbs it during evaluation.
 let t_input = floor((t_flip - 0.5e-6) / 1e-6) * 1e-6 + 0.5e-6 - 1e-9
 meas tran vp_flip find v(inp) at=t_input
 meas tran vn_flip find v(inn) at=t_input
-let offset_mv = (vp_flip - vn_flip) * 1e3
-echo "offset_mv = $&offset_mv"
+let offset_coarse_mv = (vp_flip - vn_flip) * 1e3
+echo "offset_coarse_mv = $&offset_coarse_mv"
 
 * average supply power up to that decision, every cycle a decision
 meas tran supply_current avg i(Vdd) from=2u to=t_flip
 let comp_power_uw = -supply_current * v(vdd)[0] * 1e6
 echo "comp_power_uw = $&comp_power_uw"
+
+* The ramp's step of 0.5 mV brackets the threshold. Halve the bracket five times with single decisions
+* from a held input, each the first evaluation after the operating point, down to about 16 uV.
+let t_before = t_input - 1e-6
+meas tran vp_before find v(inp) at=t_before
+meas tran vn_before find v(inn) at=t_before
+* Keep the bracket in shell variables, because each transient opens a plot of its own.
+let bracket_high = vp_flip - vn_flip
+let bracket_low = vp_before - vn_before
+let bracket_common = (vp_flip + vn_flip) / 2
+set high = "$&bracket_high"
+set low = "$&bracket_low"
+set common = "$&bracket_common"
+set level = "$&mid_level"
+delete all
+repeat 5
+  let mid = ($high + $low) / 2
+  let vp_hold = $common + mid / 2
+  let vn_hold = $common - mid / 2
+  set middle = "$&mid"
+  alter @Vip[pwl] = [ 0 $&vp_hold 2u $&vp_hold ]
+  alter @Vin[pwl] = [ 0 $&vn_hold 2u $&vn_hold ]
+  tran 0.5n 1.1u 0 2n
+  meas tran out_held find v(out) at=1.05u
+  echo "bisection: input $middle V, OUT $&out_held V"
+  if out_held > $level
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+let offset_fine_mv = ($high + $low) / 2 * 1e3
+echo "offset_mv = $&offset_fine_mv"
 
 * CPU time of the analyses, for the run-time table
 rusage time

@@ -322,6 +322,49 @@ limit of the specification was eased.
        (``signoff sim doc/searches/powerup.toml powerup_search --corner fast_hot --at wait_us=20``) gave
        code 21, 1 LSB, which misses the row, with VCM at 0.4117 V at the first track cycle. pytest refuses
        any ``POWERUP_`` switch in benches/powerup.py.
+   * - R29
+     - major
+     - No row compared the model's boundary error with the transistors'. The static DAC testbench and the
+       model printed their trim words side by side only, so the 0.17 LSB bias that R23 removed (word 16 at
+       typ: -0.173 LSB on the model, +0.001 LSB on transistors) had passed every sign-off. The model's
+       reading also allowed the array to be 1 % from reciprocal.
+     - The nominal run of the static DAC testbench reads the array for the model at the same corner and
+       prints the model's boundary error beside the transistors' at the held word and at the words either
+       side of it. The project's row model_boundary holds the largest difference to 0.05 LSB at every
+       corner, so the bias of R23 would miss it by more than three times. model/extract.py prints the
+       reciprocity ratio of each side's reading and refuses a ratio more than 0.1 % from 1.
+     - model_boundary at every corner. At typ, words 15, 16 and 17 read +0.1733, +0.0062 and -0.2434 LSB
+       on the model against +0.1623, +0.0010 and -0.2424 LSB on transistors, 0.011 LSB at most
+       (``signoff sim signoff/sar10.toml dacstatic --corner typ``, extracted core), and the reciprocity
+       ratio of both sides lay within 1e-8 of 1. pytest (tests/test_extract.py, tests/test_dacstatic.py) on
+       a ratio 0.2 % from 1, the words compared at either end of the bank, and a word missing on either side.
+   * - R30
+     - major
+     - Input 1003 at fast_hot decides 0.34 mV from the comparator's threshold. On the schematic comparator
+       it came out 1003 in the convert testbench and 1002 as the first conversion after power-up, or after
+       a long wait with CMP_EN low, whatever the wait, and nothing showed whether the time step, the
+       comparator's memory of its last decision or the common mode after a wait made the difference.
+     - The trip testbench (signoff/comp.toml) bisects the threshold of the extracted comparator through
+       the array with the convert testbench's clock, time step, guard and options, and prints its
+       resolution, its hysteresis, its shift with the common mode and its shift under a guard ten times
+       finer. The time step and the common mode move the threshold by under 0.001 mV at every corner, so
+       neither testbench needs a finer guard. The hysteresis is 0.10 to 0.30 mV. On the drawn comparator
+       both testbenches give 1002 at fast_hot.
+     - The trip testbench at every corner, with stretch rows at the 0.1 mV aimed for (the hysteresis
+       misses it at every corner, see the note on code 1003 at fast_hot), and pytest
+       (tests/test_trip.py) on its bisection and readings. ``signoff sim doc/searches/powerup.toml
+       powerup_search --corner fast_hot --at code=1003`` gave 1002 after the 30 us wait, as convert does.
+   * - R31
+     - minor
+     - The model read XP and LP only and mirrored them onto the N side, so a fault or an asymmetry of the
+       drawn core on LN or XN did not reach the model's DNL.
+     - model/extract.py reads X and L of each side from that side's own sampling unit and termination in
+       the same AC run, and the leakage of each side. The model carries the two sides apart (draws.Sides).
+     - pytest (tests/test_model.py, tests/test_extract.py) on a load on either side alone and on each side
+       read from its own plates. The planted fault on LP, mirrored onto LN (tests/cases/cdac_wires_ln_prefix.patch,
+       applied to a copy of the project), raised the model's DNL at typ from 0.514 to 8.65 LSB
+       (``signoff sim signoff/sar10.toml model --corner typ`` on the copy and on the project); the N side
+       read 10339.5 fF of other load on L against 450.9 fF on the P side.
    * - R32
      - minor
      - The committed plots named the absolute path of the run folder on the machine that drew them, and

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 # Keep numpy on one thread, since sign-off runs several testbenches side by side.
@@ -34,7 +35,12 @@ def comparator_noise(folder):
 
 
 def record_of(parameters):
-    """Parameters as JSON values, with the set for the trim conditions nested under at_trim."""
+    """Parameters as JSON values, with the set for the trim conditions nested under at_trim.
+
+    Sides give one such record under positive and one under negative.
+    """
+    if isinstance(parameters, draws.Sides):
+        return {"positive": record_of(parameters.positive), "negative": record_of(parameters.negative)}
     record = {}
     for name, value in parameters.__dict__.items():
         if name == "leak" and value is not None:
@@ -66,10 +72,11 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     parameters = extract.from_environment(folder)
     noise = comparator_noise(folder)
-    parameters = draws.Parameters(**{**parameters.__dict__, "noise": noise})
-    describe(parameters, "corner")
-    if parameters.at_trim is not None:
-        describe(parameters.at_trim, "trim conditions")
+    parameters = draws.Sides(*(replace(one, noise=noise) for one in draws.sides_of(parameters)))
+    for name, one in zip("PN", draws.sides_of(parameters)):
+        describe(one, f"{name} side at the corner")
+        if one.at_trim is not None:
+            describe(one.at_trim, f"{name} side at the trim conditions")
     print(f"comparator noise {noise * 1e3:.3f} mV; trim words are chosen at {extract.TRIM_VDD:g} V and "
           f"{extract.TRIM_TEMP:g} C, figures are taken at the corner", flush=True)
     write_parameters(parameters, folder / "model_parameters.json")

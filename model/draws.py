@@ -42,6 +42,39 @@ class Parameters:
 
 
 @dataclass(frozen=True)
+class Sides:
+    """Parameters of the P and N sides, each read from its own top nodes.
+
+    noise is the positive side's, since both sides carry the same input-referred figure.
+    A single Parameters in place of Sides stands for both sides alike.
+    """
+
+    positive: Parameters
+    negative: Parameters
+
+    @property
+    def for_trim(self):
+        return Sides(self.positive.for_trim, self.negative.for_trim)
+
+    @property
+    def noise(self):
+        return self.positive.noise
+
+    @property
+    def leak(self):
+        if self.positive.leak is None and self.negative.leak is None:
+            return None
+        return self.positive.leak, self.negative.leak
+
+
+def sides_of(parameters):
+    """The P and N parameters of Sides, or the same parameters twice."""
+    if isinstance(parameters, Sides):
+        return parameters.positive, parameters.negative
+    return parameters, parameters
+
+
+@dataclass(frozen=True)
 class Deviation:
     """Deviations of one side's capacitors in one draw, each the sum of the standard normal draws of its units."""
 
@@ -84,14 +117,13 @@ def side(parameters, drawn=NOMINAL):
 def trimmed_pair(parameters, rng=None, word=None):
     """Both sides at the corner, trimmed by the production procedure unless a word is given.
 
-    The procedure runs on the same draw at the trim conditions (parameters.for_trim), and
+    parameters is a Parameters for both sides alike or Sides. The procedure runs on the same draw at the trim conditions (parameters.for_trim), and
     the error_at returned gives the boundary error at the corner.
     """
     drawn = (deviation(rng), deviation(rng)) if rng is not None else (NOMINAL, NOMINAL)
 
     def pair(chosen, at):
-        (positive, bank_p), (negative, bank_n) = (side(at, one) for one in drawn)
-        return with_trim(positive, bank_p, chosen, at.bank_load), with_trim(negative, bank_n, chosen, at.bank_load)
+        return tuple(with_trim(*side(own, one), chosen, own.bank_load) for own, one in zip(sides_of(at), drawn))
 
     def errors(chosen, at):
         """Boundary error of each word chosen, or the error that stops its reading, from one batch of reads."""

@@ -9,14 +9,14 @@ from pathlib import Path
 import numpy as np
 
 from .array import Leak, VCM, VREF
-from .draws import Parameters
+from .draws import Parameters, Sides
 
 FREQUENCY = 1e6
 READ_WORDS = tuple(range(32))
 # sampling unit on X and termination on L, the only plates that reach one top node alone
-PLATES = ("bp10", "bp11")
+PLATES = {"p": ("bp10", "bp11"), "n": ("bn10", "bn11")}
 HOLD_HENRY = 1e9
-RECIPROCITY = 0.01
+RECIPROCITY = 0.001
 ADDITIVE = 0.01
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
@@ -39,12 +39,12 @@ def _length_um(text):
     return float(match[1]) * SCALE[match[2]] * 1e6
 
 
-def unit_side_um(netlist):
-    """Side of the MSB unit capacitor on XP and BP9 in a netlist, which every unit of the array shares."""
+def unit_side_um(netlist, side="p"):
+    """Side of the MSB unit capacitor between X and bit 9 of one side, which every unit of that side shares."""
     sides = set()
     for line in Path(netlist).read_text().lower().splitlines():
         fields = line.split()
-        if "cap_cmim" in fields and fields[1:3] == ["xp", "bp9"]:
+        if "cap_cmim" in fields and fields[1:3] == [f"x{side}", f"b{side}9"]:
             sizes = dict(re.findall(r"\b([wl])\s*=\s*(\S+)", line))
             if set(sizes) != {"w", "l"}:
                 raise ValueError(f"a unit capacitor has no w or l: {line}")
@@ -53,12 +53,13 @@ def unit_side_um(netlist):
                 raise ValueError(f"a unit capacitor is not square: {line}")
             sides.add(round(width, 4))
     if len(sides) != 1:
-        raise ValueError(f"{netlist} holds {len(sides)} sizes of MSB unit between XP and BP9, one expected")
+        raise ValueError(f"{netlist} holds {len(sides)} sizes of MSB unit between X{side.upper()} and "
+                         f"B{side.upper()}9, one expected")
     return sides.pop()
 
 
 def deck(header, netlist, vdd):
-    """AC responses of XP and LP to the sampling unit and to the termination at each word read."""
+    """AC responses of X and L of each side to its own sampling unit and termination at each word read."""
     trim = " ".join(f"trim{bit}" for bit in range(5))
     trimb = " ".join(f"trimb{bit}" for bit in range(5))
     plates_p = " ".join(f"bp{index}" for index in range(12))
@@ -75,29 +76,36 @@ def deck(header, netlist, vdd):
               "* failed and left them near 0 V instead of at VCM, where a conversion decides."]
     lines += [f"L{node} {node} vcm {HOLD_HENRY:g}" for node in ("xp", "xn", "lp", "ln")]
     lines += [".control"]
+    driven = [(side, plate) for side, plates in PLATES.items() for plate in plates]
     for word in READ_WORDS:
         lines += [f"alter vt{bit} dc = {vdd * ((word >> bit) & 1):g}" for bit in range(5)]
-        for plate in PLATES:
-            lines += [f"alter v{name} acmag = {int(name == plate)}" for name in PLATES]
+        for side, plate in driven:
+            lines += [f"alter v{name} acmag = {int(name == plate)}" for _, name in driven]
             lines += [f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                      f"let x_{word}_{plate} = vr(xp)", f"let l_{word}_{plate} = vr(lp)",
+                      f"let x_{word}_{plate} = vr(x{side})", f"let l_{word}_{plate} = vr(l{side})",
                       f"print x_{word}_{plate} l_{word}_{plate}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def respond(folder, header, netlist, vdd, tag=""):
-    """{word: {plate: (response of XP, response of LP)}} from one ngspice run."""
+    """{word: {plate: (response of X, response of L on the plate's side)}} from one ngspice run."""
     path = Path(folder) / f"array{tag}.sp"
     path.write_text(deck(header, netlist, vdd))
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=600)
     found = {(node, int(word), plate): float(value) for node, word, plate, value
-             in re.findall(r"(?m)^([xl])_(\d+)_(bp\d+)\s*=\s*(\S+)\s*$", done.stdout)}
-    wanted = [(node, word, plate) for node in "xl" for word in READ_WORDS for plate in PLATES]
+             in re.findall(r"(?m)^([xl])_(\d+)_(b[pn]\d+)\s*=\s*(\S+)\s*$", done.stdout)}
+    plates = [plate for pair in PLATES.values() for plate in pair]
+    wanted = [(node, word, plate) for node in "xl" for word in READ_WORDS for plate in plates]
     failed = re.search(r"(?m)^(Error|ERROR)|stepping failed", done.stdout)
-    if done.returncode or failed or sorted(found) != sorted(wanted):
+    if done.returncode or failed or sorted(found) != sorted(wanted) or not np.all(np.isfinite(list(found.values()))):
         raise RuntimeError(f"array AC run failed: {path}\n{done.stdout[-1500:]}")
-    return {word: {plate: (found["x", word, plate], found["l", word, plate]) for plate in PLATES} for word in READ_WORDS}
+    return {word: {plate: (found["x", word, plate], found["l", word, plate]) for plate in plates} for word in READ_WORDS}
+
+
+def reciprocity(on_x, on_l):
+    """Response of X to the plate on L over that of L to the plate on X, 1 for a passive array."""
+    return on_l[0] / on_x[1]
 
 
 def solve(unit, on_x, on_l):
@@ -108,8 +116,10 @@ def solve(unit, on_x, on_l):
     responses = np.array([[on_x[0], on_l[0]], [on_x[1], on_l[1]]], float) / unit
     if not np.all(np.isfinite(responses)) or np.any(responses <= 0):
         raise ValueError("every response of the array must be positive")
-    if abs(responses[0, 1] / responses[1, 0] - 1) > RECIPROCITY:
-        raise ValueError(f"the array is not reciprocal: {responses[0, 1]:.4g} against {responses[1, 0]:.4g}")
+    ratio = reciprocity(on_x, on_l)
+    if abs(ratio - 1) > RECIPROCITY:
+        raise ValueError(f"the array reading is not reciprocal: the response of X to the termination over that of "
+                         f"L to the sampling unit is {ratio:.6f}, more than {RECIPROCITY * 100:g} % from 1")
     capacitance = np.linalg.inv(responses)
     x_total, l_total = capacitance[0, 0], capacitance[1, 1]
     bridge = -(capacitance[0, 1] + capacitance[1, 0]) / 2
@@ -152,36 +162,53 @@ def leak_currents(folder, header, netlist, word, swept, tag=""):
     return volts, np.array([float(row[2]) for row in rows])
 
 
-def leakage(folder, header, netlist, word=16, tag=""):
-    """Leakage of X and L through their off switches at the corner, at the mid trim word."""
-    volts, x_amps = leak_currents(folder, header, netlist, word, "xp", tag)
-    _, l_amps = leak_currents(folder, header, netlist, word, "lp", tag)
+def leakage(folder, header, netlist, side="p", word=16, tag=""):
+    """Leakage of X and L of one side through their off switches at the corner, at the mid trim word."""
+    volts, x_amps = leak_currents(folder, header, netlist, word, f"x{side}", tag)
+    _, l_amps = leak_currents(folder, header, netlist, word, f"l{side}", tag)
     return Leak(tuple(volts), tuple(x_amps), tuple(l_amps))
 
 
-def parameters(folder, header, netlist, cap_corner, noise=0.0, tag=""):
-    """Array of one side from its AC responses, with each bank bit read at its own word."""
-    side_um = unit_side_um(netlist)
-    unit = unit_capacitance(cap_corner, side_um)
-    responses = respond(folder, header, netlist, header_values(header)["vdd"], tag)
-    totals = {word: solve(unit, responses[word]["bp10"], responses[word]["bp11"]) for word in READ_WORDS}
+def side_parameters(side, side_um, unit, responses, noise, leak):
+    """Array of one side from its own AC responses, with each bank bit read at its own word."""
+    on_x, on_l = PLATES[side]
+    totals = {}
+    for word in READ_WORDS:
+        try:
+            totals[word] = solve(unit, responses[word][on_x], responses[word][on_l])
+        except ValueError as error:
+            raise ValueError(f"{side.upper()} side, word {word}: {error}") from None
+    ratios = [reciprocity(responses[word][on_x], responses[word][on_l]) for word in READ_WORDS]
     x_low, l_low, bridge_low = totals[0]
     bank = tuple(totals[1 << bit][2] - bridge_low for bit in range(5))
     if min(bank) <= 0:
-        raise ValueError(f"a bank bit adds no bridge: {bank}")
+        raise ValueError(f"a bank bit of the {side.upper()} side adds no bridge: {bank}")
 
     # The bank bits add to the bridge one by one, but not to L, since their wires couple to each other.
     for word, (_, _, bridge) in totals.items():
         summed = bridge_low + sum(value for bit, value in enumerate(bank) if word >> bit & 1)
         if abs(bridge - summed) > ADDITIVE * bank[0]:
-            raise ValueError(f"the bank bits of word {word} do not add up: {bridge:.5g} F against {summed:.5g} F")
+            raise ValueError(f"the bank bits of word {word} on the {side.upper()} side do not add up: "
+                             f"{bridge:.5g} F against {summed:.5g} F")
     load = tuple(float(totals[word][1] - l_low - (totals[word][2] - bridge_low)) for word in READ_WORDS)
-    print(f"bank bits {' '.join(f'{value * 1e15:.3f}' for value in bank)} fF, load on L at words 15 and 16 "
-          f"{load[15] * 1e15:.2f} and {load[16] * 1e15:.2f} fF", flush=True)
+    print(f"{side.upper()} side: bank bits {' '.join(f'{value * 1e15:.3f}' for value in bank)} fF, load on L at "
+          f"words 15 and 16 {load[15] * 1e15:.2f} and {load[16] * 1e15:.2f} fF, reciprocity ratio "
+          f"{min(ratios):.8f} to {max(ratios):.8f}", flush=True)
     x_other = x_low - 32 * unit - bridge_low - sum(bank)
     l_other = l_low - 32 * unit - bridge_low
-    return Parameters(unit, bridge_low, bank, x_other, l_other, 0.01 / side_um, (BANK_SIGMA,) * 5, noise,
-                      leakage(folder, header, netlist, tag=tag), load)
+    return Parameters(unit, bridge_low, bank, x_other, l_other, 0.01 / side_um, (BANK_SIGMA,) * 5, noise, leak, load)
+
+
+def parameters(folder, header, netlist, cap_corner, noise=0.0, tag=""):
+    """Both sides of the array from one AC run, each from its own plates, and the leakage of each."""
+    responses = respond(folder, header, netlist, header_values(header)["vdd"], tag)
+    found = []
+    for side in PLATES:
+        side_um = unit_side_um(netlist, side)
+        unit = unit_capacitance(cap_corner, side_um)
+        leak = leakage(folder, header, netlist, side, tag=tag)
+        found.append(side_parameters(side, side_um, unit, responses, noise, leak))
+    return Sides(*found)
 
 
 def header_values(header):
@@ -219,4 +246,5 @@ def from_environment(folder):
     if moved is None:
         return corner
     print(f"reading the array at {TRIM_VDD:g} V and {TRIM_TEMP:g} C for the trim", flush=True)
-    return replace(corner, at_trim=parameters(folder, moved, netlist, cap_corner, tag="_trim"))
+    at_trim = parameters(folder, moved, netlist, cap_corner, tag="_trim")
+    return Sides(replace(corner.positive, at_trim=at_trim.positive), replace(corner.negative, at_trim=at_trim.negative))

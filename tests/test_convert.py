@@ -135,3 +135,31 @@ def test_clock_waits_for_vcm_then_starts_the_first_track_cycle():
     text = convert.clock(convert.stop_time(2))
     times = [float(value) for value in text[4:-1].split()[0::2]]
     assert times == sorted(times) and len(times) == 1 + 4 * len(rises)
+
+
+def test_pull_fades_out_well_before_the_running_clock():
+    rises = convert.rising_edges(convert.stop_time(2))
+    # The kick of the first pulse decays over 3 us in the pull, then the pull fades over 2 us.
+    assert rises[0] + convert.PERIOD / 2 + 3e-6 <= convert.PULL_FADE_START < convert.PULL_FADE_END
+    assert convert.PULL_FADE_END + 5e-6 <= rises[1]
+    assert convert.FIRST_TRACK - convert.PULL_FADE_END >= 7e-6
+
+
+def test_deck_pulls_vcm_to_half_of_vref_only_while_the_clock_is_held(monkeypatch):
+    monkeypatch.setattr(convert, "prepare", lambda folder: None)
+    text = convert.deck("header.spice", "cells.spice", 16, 1.2, [1003, 20], [], "convert_0")
+    lines = text.splitlines()
+    envelope = next(line for line in lines if line.startswith("Vpull pull 0 "))
+    points = [float(value) for value in envelope.split(" ", 3)[3][4:-1].split()]
+    times, values = points[0::2], points[1::2]
+    assert values[0] == 1 and values[-1] == 0 and times[-1] == pytest.approx(convert.PULL_FADE_END)
+    pull = next(line for line in lines if line.startswith("Bpull "))
+    assert pull.split()[1:3] == ["xdut.vcm", "0"]
+    assert "v(pull)*(v(xdut.vcm)-0.5*v(vref))" in pull
+
+
+def test_powerup_deck_has_no_pull(monkeypatch):
+    from benches import powerup
+    monkeypatch.setattr(convert, "prepare", lambda folder: None)
+    text = powerup.deck("header.spice", "cells.spice", 16, 1.2, 30e-6, [])
+    assert not any(line.startswith(("Vpull", "Bpull")) for line in text.splitlines())

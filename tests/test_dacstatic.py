@@ -378,17 +378,77 @@ def test_draw_prints_the_boundary_figures_alone(monkeypatch, capsys):
     assert printed["trim_word"] == "15"
     assert printed["worst_single_step_lsb"] == "0.0460"
     assert "trim_range_lsb" not in printed and "trim_step_lsb" not in printed
+    assert "model_boundary_delta_lsb" not in printed
 
 
 def test_nominal_run_prints_every_figure(monkeypatch, capsys):
     sessions = Sessions(centre=14.6)
     monkeypatch.setattr(bench, "session", sessions)
+    asked = []
+
+    def model_errors(folder, header, netlist, words):
+        asked.append(words)
+        return {14: 0.2, 15: -0.06, 16: -0.28}
+
+    monkeypatch.setattr(bench, "model_errors", model_errors)
     bench.nominal("run", "h", "n", 1.08, -40.0)
     printed = figures(capsys.readouterr().out)
+    # The corner reads +0.194, -0.046 and -0.286 LSB at words 14 to 16, so word 15 differs most.
     assert printed == {"boundary_untrimmed_lsb": "0.2860", "boundary_trimmed_lsb": "0.0460",
                        "trim_range_lsb": "3.5540", "trim_step_lsb": "0.2400", "trim_word": "15",
-                       "worst_single_step_lsb": "0.0460"}
+                       "worst_single_step_lsb": "0.0460", "model_boundary_delta_lsb": "0.0140"}
+    assert asked == [[15, 14, 16]]
     assert [sweeps for _, sweeps, _ in sessions.calls] == [bench.phases(1.08, -40.0)]
+
+
+# model against the transistors
+
+def test_model_delta_of_a_known_pair():
+    model = {15: 0.173, 16: 0.006, 17: -0.251}
+    measured = {15: 0.162, 16: 0.001, 17: -0.262}
+    assert bench.model_delta(model, measured, [16, 15, 17]) == pytest.approx(0.011)
+
+
+@pytest.mark.parametrize("words", [[16, 15, 17], [17, 16, 15]])
+def test_model_delta_takes_the_worst_word_either_way(words):
+    model = {15: 0.20, 16: 0.03, 17: -0.25}
+    measured = {15: 0.17, 16: -0.09, 17: -0.24}
+    assert bench.model_delta(model, measured, words) == pytest.approx(0.12)
+    assert bench.model_delta(measured, model, words) == pytest.approx(0.12)
+    shifted = {**model, 17: -0.40}
+    assert bench.model_delta(shifted, measured, words) == pytest.approx(0.16)
+    assert bench.model_delta(measured, shifted, words) == pytest.approx(0.16)
+
+
+@pytest.mark.parametrize("model, measured, words", [
+    ({15: 0.1, 16: 0.0}, {15: 0.1, 16: 0.0, 17: -0.2}, [16, 15, 17]),
+    ({15: 0.1, 16: 0.0, 17: -0.2}, {16: 0.0, 17: -0.2}, [16, 15, 17]),
+    ({15: 0.1, 16: float("nan"), 17: -0.2}, {15: 0.1, 16: 0.0, 17: -0.2}, [16, 15, 17]),
+    ({15: 0.1, 16: "0.0", 17: -0.2}, {15: 0.1, 16: 0.0, 17: -0.2}, [16, 15, 17]),
+    ({15: 0.1, 16: 0.0, 17: -0.2}, {15: 0.1, 16: None, 17: -0.2}, [16, 15, 17]),
+    ({16: 0.0}, {16: 0.0}, []),
+])
+def test_model_delta_refuses_missing_or_garbled_errors(model, measured, words):
+    with pytest.raises(ValueError):
+        bench.model_delta(model, measured, words)
+
+
+def test_model_words_stop_at_the_ends_of_the_bank():
+    assert bench.model_words(16) == [16, 15, 17]
+    assert bench.model_words(0) == [0, 1]
+    assert bench.model_words(31) == [31, 30]
+    with pytest.raises(ValueError):
+        bench.model_words(32)
+
+
+def test_model_errors_read_the_model_at_the_given_words(monkeypatch):
+    print("model boundary errors of the plan's array at words 15 to 17")
+    monkeypatch.setattr(bench.extract, "parameters", lambda *arguments: bench.draws.default_parameters())
+    errors = bench.model_errors("run", "h", "n", [16, 15, 17])
+    _, _, error_at = bench.draws.trimmed_pair(bench.draws.default_parameters(), word=16)
+    assert errors == {word: error_at(word) for word in (15, 16, 17)}
+    # One bank step moves the error by about a quarter LSB, falling as the word rises.
+    assert errors[15] > errors[16] > errors[17]
 
 
 def test_search_alone_gives_the_trim_word(monkeypatch):

@@ -1,7 +1,9 @@
-"""Capacitor core plan and array bench"""
+"""Capacitor core plan, comparator devices and array bench"""
 
 import importlib.util
+import os
 import re
+import subprocess
 from collections import Counter
 from pathlib import Path
 
@@ -56,6 +58,18 @@ def test_unit_vias_follow_the_kit_pcell(cdac):
     assert plate == pytest.approx((0.09, 8.91))
     starts, plate = cdac.vmim_positions(1.67)
     assert starts == pytest.approx([0.625]) and plate == pytest.approx((0.205, 1.465))
+
+
+# comparator devices
+
+def test_comparator_devices_match_the_kit_pcells():
+    python = os.environ.get("PYTHON_EXE")
+    assert python, "PYTHON_EXE must name a Python with the klayout module"
+    result = subprocess.run([python, str(ROOT / "scripts" / "pcell_compare.py")], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "devices match the kit's PCells" in result.stdout
 
 
 # array bench

@@ -363,3 +363,49 @@ def test_trim_reads_along_neighbours_give_each_word_its_own_error():
     # One bank step moves the error by about a quarter LSB, falling as the word rises.
     assert together[1] > together[0] > together[2]
     assert 0.15 < together[1] - together[0] < 0.4
+
+
+# both sides
+
+def test_sides_alike_give_the_draws_of_one_side():
+    print("three draws of the plan's array as one set of parameters and as two equal sides")
+    parameters = draws.default_parameters()
+    assert draws.run(draws.Sides(parameters, parameters), 3, 7) == draws.run(parameters, 3, 7)
+
+
+@pytest.mark.parametrize("heavy", ["positive", "negative"])
+def test_each_side_keeps_its_own_array(heavy):
+    print(f"{heavy} side with 10 pF more on L")
+    plain = draws.default_parameters()
+    loaded = replace(plain, l_other=plain.l_other + 10e-12)
+    sides = draws.Sides(loaded, plain) if heavy == "positive" else draws.Sides(plain, loaded)
+    (positive, negative), word, _ = draws.trimmed_pair(sides, word=16)
+    arrays = {"positive": positive, "negative": negative}
+    assert arrays[heavy].l_other == pytest.approx(loaded.l_other)
+    assert arrays["negative" if heavy == "positive" else "positive"].l_other == pytest.approx(plain.l_other)
+    levels = linearity.transitions(positive, negative, np.arange(1, array.CODES))
+    dnl, _ = linearity.dnl_inl(levels)
+    # The loaded LSB sub-array loses about a quarter of its weight on one side, so every boundary misses codes.
+    assert np.abs(dnl).max() > 0.75
+
+
+def test_sides_choose_the_word_on_their_own_trim_arrays():
+    print("one side read four bank steps larger at the trim conditions than at the corner")
+    corner = draws.default_parameters()
+    at_trim = replace(corner, bridge=corner.bridge + 4 * corner.bank[0])
+    sides = draws.Sides(corner, replace(corner, at_trim=at_trim))
+    assert sides.for_trim == draws.Sides(corner, at_trim)
+    # Four steps on one side move the word by two, in either order, and by four on both sides.
+    assert draws.trimmed_pair(sides)[1] == 14
+    assert draws.trimmed_pair(draws.Sides(replace(corner, at_trim=at_trim), corner))[1] == 14
+    assert draws.trimmed_pair(replace(corner, at_trim=at_trim))[1] == 12
+
+
+def test_sides_give_a_leak_for_each_side():
+    parameters = draws.default_parameters()
+    leak_p, leak_n = constant_leak(1e-12), constant_leak(2e-12)
+    assert draws.Sides(parameters, parameters).leak is None
+    assert draws.Sides(replace(parameters, leak=leak_p), replace(parameters, leak=leak_n)).leak == (leak_p, leak_n)
+    assert draws.Sides(replace(parameters, leak=leak_p), parameters).leak == (leak_p, None)
+    assert draws.Sides(replace(parameters, noise=1e-3), parameters).noise == 1e-3
+    assert draws.sides_of(parameters) == (parameters, parameters)

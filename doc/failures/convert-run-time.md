@@ -142,3 +142,19 @@ The power testbench builds its decks with the same function and was run once at 
 ### Runs
 
 The whole testbench: `CONVERT_PARALLEL_RUNS=2 /usr/bin/time -v signoff sim signoff/sar10.toml convert --corner typ --samples 0 --out build/signoff/after_typ`, and the same with `--corner slow_cold` and `--corner fast_hot`, the two run side by side. The split and the comparisons come from copies of the deck that the testbench writes, with `rusage all`, `print length(time)` and `wrdata` of XP and XN added after the `tran`, run with `ngspice -b` in the run folder with the folder's `.spiceinit` (SPICE_USERINIT_DIR), four at a time; the profile from `perf record -F 200 ngspice -b` on the former deck.
+
+## A bench pull of VCM in place of the 150 us hold
+
+The hold of 150 us cost about a fifth of each run. The deck now pulls VCM to half of VREF through 10 kOhm from the operating point on, with a bench current source on VCM whose envelope fades from 1 to 0 between 4 and 6 us, so the kick of the first clock pulse is taken back within a few microseconds and the pull carries no current once the converter converts. The running clock starts after a hold of 20 us, so the first track cycle is at 23.5 us. The power-up testbench has no pull and still shows the divider's own settling.
+
+A hold of 10 us with the same pull converted every input at typ but stopped on "Timestep too small" at slow_cold, at the rising clock edge at 18.5 us of the run of the inputs 150 and 888, the hazard described above. The 20 us hold converted every input at every corner, with the comparator and the capacitor core extracted:
+
+| Corner | Codes of the eight inputs | VCM at the first track cycle, 150 us hold | VCM at the first track cycle, pull and 20 us hold | CPU of the four runs, pull |
+|---|---|---|---|---|
+| typ | all exact | 0.4493 V | 0.4499 V | 180 to 185 s |
+| slow_cold | all exact | 0.4491 V | 0.4499 V | 167 to 175 s |
+| fast_hot | 1003 converts as 1002, the rest exact, as with the 150 us hold | 0.4501 V | 0.4500 V | 182 to 186 s |
+
+The 150 us hold left VCM 0.6 to 0.8 mV short of its final value at typ and slow_cold, which the pull does not. The runs with the 150 us hold on the same revision took 214 to 229 s at typ, 168 to 174 s at slow_cold and 211 to 229 s at fast_hot, on a machine with other runs beside them, so the saving is not known more closely than the spread of the load.
+
+Runs: `signoff sim signoff/sar10.toml convert --corner typ`, and the same at slow_cold and fast_hot, once with each deck.
