@@ -334,9 +334,12 @@ limit of the specification was eased.
        corner, so the bias of R23 would miss it by more than three times. model/extract.py prints the
        reciprocity ratio of each side's reading and refuses a ratio more than 0.1 % from 1.
      - model_boundary at every corner. At typ, words 15, 16 and 17 read +0.1733, +0.0062 and -0.2434 LSB
-       on the model against +0.1623, +0.0010 and -0.2424 LSB on transistors, 0.011 LSB at most
-       (``signoff sim signoff/sar10.toml dacstatic --corner typ``, extracted core), and the reciprocity
-       ratio of both sides lay within 1e-8 of 1. pytest (tests/test_extract.py, tests/test_dacstatic.py) on
+       on the model against +0.1623, +0.0010 and -0.2424 LSB on transistors, 0.011 LSB at most, and the
+       reciprocity ratio of both sides lay within 1e-8 of 1. In the clean-clone CI run of commit 12ae9a4
+       the row read 0.011, 0.012 and 0.0495 LSB at typ, slow_cold and fast_hot. At fast_hot the model
+       reads +0.044 LSB at word 16 against +0.087 LSB on transistors, so the row holds by 0.0005 LSB
+       there, and the cause of that difference, which comes with the corner's supply and temperature,
+       was not traced. pytest (tests/test_extract.py, tests/test_dacstatic.py) on
        a ratio 0.2 % from 1, the words compared at either end of the bank, and a word missing on either side.
    * - R30
      - major

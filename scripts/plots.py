@@ -115,8 +115,13 @@ def read_figures(log, names):
 
 
 def parameters_from(values):
-    """Model parameters from their JSON record, with the trim conditions' set nested under at_trim."""
+    """Model parameters from their JSON record, with the trim conditions' set nested under at_trim.
+
+    A record of both sides holds one such record under positive and one under negative.
+    """
     values = dict(values)
+    if set(values) == {"positive", "negative"}:
+        return draws.Sides(parameters_from(values["positive"]), parameters_from(values["negative"]))
     names = {field.name for field in dataclasses.fields(draws.Parameters)}
     if set(values) != names:
         raise ValueError(f"keys {sorted(set(values) ^ names)} do not match the model's parameters")

@@ -69,6 +69,29 @@ def test_parameters_round_trip_exactly(tmp_path, parameters):
     assert (count, seed) == (bench.DRAWS, bench.SEED)
 
 
+def test_sides_round_trip_exactly(tmp_path):
+    print("P side trimmed, N side leaky, saved and read back")
+    sides = draws.Sides(trimmed_parameters(), leaky_parameters())
+    bench.write_parameters(sides, tmp_path / "model_parameters.json")
+    loaded, _, _, _ = plots.load_parameters(tmp_path / "model_parameters.json")
+    assert loaded == sides
+
+
+@pytest.mark.parametrize("change", [
+    lambda record: record["parameters"]["negative"].pop("noise"),
+    lambda record: record["parameters"].pop("negative"),
+    lambda record: record["parameters"]["positive"].update(unit=-1e-13),
+])
+def test_garbled_sides_fail(tmp_path, change):
+    path = tmp_path / "model_parameters.json"
+    bench.write_parameters(draws.Sides(trimmed_parameters(), trimmed_parameters()), path)
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError):
+        plots.load_parameters(path)
+
+
 @pytest.mark.parametrize("change", [
     lambda record: record["parameters"].pop("noise"),
     lambda record: record["parameters"].update(bank=[1e-15] * 4),

@@ -18,35 +18,37 @@ What sets the design apart is the trimmed bridge. Each side joins its two 5-bit 
 
 ## Results
 
-The figures in this section come from the whole sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit 30109c6, whose later commits change only documents, plots and the script that lists the CPU time of each testbench, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout by Magic and estimated wire loads outside it, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The comparator, switches, drivers and controller buffers are not drawn, so they are schematics in every row. The datasheet (doc/datasheet.md) gives the same figures for an integrator, with the reported figures, the timing, the production trim and the plots.
+The figures in this section come from the whole sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit 12ae9a4, whose later commits change only documents, plots and the plotting script, unless the text names another run. In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core and the comparator extracted from their layouts by Magic and estimated wire loads outside them, "model" means the Python charge model with parameters taken from AC and DC runs of the extracted array and from the noise testbench at the same corner, and "RTL" or "routed" means the controller alone. The switches, drivers and controller buffers are not drawn, so they are schematics in every row. The datasheet (doc/datasheet.md) gives the same figures for an integrator, with the reported figures, the timing, the production trim and the plots.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | 8 DC inputs, worst code error (dc_typical) | at most 1 LSB | 0 | | | extracted |
-| the same at every corner (dc_corners) | at most 2 LSB | 0 | 0 | 0 | extracted |
+| the same at every corner (dc_corners) | at most 2 LSB | 0 | 0 | 1 | extracted |
 | track settling, worst of three steps | at most 0.5 LSB | | 0.014 | | extracted |
 | boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.064 | 0.063 | 0.140 | extracted |
 | boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.064 | 0.098 | 0.140 | extracted |
 | trim range | at least 3 LSB | 3.69 | 3.71 | 3.62 | extracted |
 | trim step | at most 0.3 LSB | 0.260 | 0.262 | 0.264 | extracted |
 | DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.514 | 0.545 | 0.490 | model |
-| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.284 | 0.304 | 0.302 | model |
-| input-referred noise (kT/C and comparator .noise) | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | extracted, estimate from .noise |
-| power at 1.2 V, 27 C | at most 6 uW | 2.67 | | | extracted and routed controller |
-| model codes against transistor codes | within 1 LSB | 0 | 0 | 0 | model and extracted |
-| leakage of X over 3 us, referred to the input (project row) | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | extracted |
+| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.285 | 0.304 | 0.302 | model |
+| input-referred noise (kT/C and comparator .noise) | at most 0.70 mV rms | 0.263 | 0.189 | 0.342 | extracted, estimate from .noise |
+| power at 1.2 V, 27 C | at most 6 uW | 2.73 | | | extracted and routed controller |
+| model codes against transistor codes | within 1 LSB | 0 | 0 | 1 | model and extracted |
+| leakage of X over 3 us, referred to the input (project row) | at most 0.25 LSB | 0.002 | 0.0005 | 0.204 | extracted |
 | first code after power-up, RST_N released 30 us after a 10 us ramp, input at code 20 (project row) | 0 LSB from the code of convert | 0 | 0 | 0 | extracted |
-| SNDR, worst draw (stretch) | at least 56 dB | 59.60 | 60.21 | 58.85 | model |
-| comparator offset, sigma of 30 draws (reported) | none | 2.52 mV | | | schematic |
+| model's boundary error against the transistors', held word and either side (project row) | at most 0.05 LSB | 0.011 | 0.012 | 0.0495 | model and extracted |
+| comparator offset without mismatch (project row) | within ±0.3 mV | -0.165 | -0.103 | -0.212 | extracted |
+| SNDR, worst draw (stretch) | at least 56 dB | 59.94 | 60.33 | 59.33 | model |
+| comparator offset, sigma of 30 draws (reported) | none | 2.45 mV | | | extracted |
 | controller testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL |
 | upsets of the controller's state left without an EOC (project row) | 0 | 0 of 192 | | | RTL |
 | controller route violations, slack slow and fast | 0, at least 0 ns | 0, 0.286 ns, 0.118 ns | | | routed |
 
-The boundary rows draw 10 mismatch samples at each corner. Every draw held the mid-code word 16 except one at slow_cold, which held 15. The worst single boundary step, which no trim reaches, is 0.084, 0.119 and 0.205 LSB in the nominal runs at typ, slow_cold and fast_hot, and at most 0.347 LSB in the 30 draws (printed by dacstatic, not a row). The model's DNL is higher than in earlier runs because the model now reads the bank bits and their load on L from the array and chooses each draw's word at 1.2 V and 27 C (design review, R23 and R24). Its worst draws now hold word 16, the word of the static search on transistors, where they held 15 before, and at code 511 the MSB mismatch adds to the boundary error that this word leaves. The model's production trim picks word 16 at every corner, the same word as the static search (convert prints both). Power splits into 0.26 uW from VDD, 1.07 uW from VREF and 1.33 uW for the clock-gated controller (see the note on controller power). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on the capacitance and gain of X read from the array in the same testbench. After a power-up, the first code was exact at every corner with RST_N released 30 us after VDD and VREF reached their values, while VCM was still 22 to 80 mV low (0.398, 0.369 and 0.428 V at the first track cycle). With 20 us it was one LSB high at fast_hot (see the note on the first code after power-up). In the convert runs, VCM stood at 0.449 to 0.450 V at the first track cycle, and LP and LN stayed between 0.043 and 0.874 V at every corner, as the plan expects (see the note on VCM's start-up in the convert testbench).
+The boundary rows draw 10 mismatch samples at each corner. Every draw held the mid-code word 16 except one at slow_cold, which held 15. The worst single boundary step, which no trim reaches, is 0.084, 0.119 and 0.205 LSB in the nominal runs at typ, slow_cold and fast_hot (printed by dacstatic, not a row). The model's production trim picks word 16 at every corner, the same word as the static search (convert prints both). At fast_hot the input at code 1003 converts as 1002 on the drawn comparator, whose threshold lies 0.21 mV from zero without mismatch, and the model gives 1003, so dc_corners and model_agreement read 1 LSB there (see the note on code 1003 at fast_hot). The model's boundary error lies within 0.012 LSB of the transistors' at typ and slow_cold, but only 0.0005 LSB inside its row at fast_hot, where the model reads +0.044 LSB at word 16 against +0.087 LSB on transistors. At the trim conditions (1.2 V, 27 C) the two agree within 0.003 LSB at the fast process (design review, R23), so the difference comes with the corner's supply and temperature, and its cause in the model was not traced. Power splits into 0.33 uW from VDD, 1.07 uW from VREF and 1.33 uW for the clock-gated controller (see the note on controller power). The hold row at fast_hot is 0.43 nA of leakage from X held 0.42 V below VCM, on the capacitance and gain of X read from the array in the same testbench. After a power-up, the first code was exact at every corner with RST_N released 30 us after VDD and VREF reached their values, while VCM was still 22 to 81 mV low (0.398, 0.369 and 0.428 V at the first track cycle). With 20 us it was one LSB high at fast_hot (see the note on the first code after power-up). In the convert runs, which pull VCM to half of VREF in the testbench before the clock starts, VCM stood at 0.4499 to 0.4500 V at the first track cycle, and LP and LN stayed between 0.044 and 0.874 V at every corner, as the plan expects (see the note on the converter's run time).
 
 The datasheet's plots are drawn by `make datasheet` from the last sign-off run (RUN=build/signoff/sar10 by default).
 
-The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. In that run cdac and sar10 end with `SIGNOFF PASS` and every planted fault is caught. The comparator (signoff/comp.toml) and the input multiplexer with the top-plate switches (signoff/frontend.toml) have configurations of their own for the rows that hold once they are drawn. Their testbenches run on the schematics and meet the rows there (comp_noise 0.403 mV rms at fast_hot with the array probe on its schematic, frontend_track_settling 0.014 LSB), but both end with `SIGNOFF OPEN`, because the blocks are not drawn and their rows stand in signoff/pending.
+The sign-off command `signoff` judges these rows against the specification's limits at the three corners (typ: tt, 1.2 V, 27 C; slow_cold: ss, 1.08 V, -40 C; fast_hot: ff, 1.32 V, 85 C). Only a last line of `SIGNOFF PASS` counts as signed off. In that run cdac, comp and sar10 end with `SIGNOFF PASS` and every planted fault is caught. The comparator has a configuration of its own (signoff/comp.toml), which checks its layout with the kit's KLayout deck, Magic and netgen and holds the row comp_noise on the extracted comparator alone with the sampled capacitance of the extracted core (0.261, 0.188 and 0.339 mV rms at typ, slow_cold and fast_hot), and ends with `SIGNOFF PASS`. The input multiplexer with the top-plate switches (signoff/frontend.toml) meets its row on the schematics (frontend_track_settling 0.014 LSB) and ends with `SIGNOFF OPEN`, because those blocks are not drawn and their row stands in signoff/pending.
 
 ## Getting started
 
@@ -69,7 +71,7 @@ make test
 
 `make test` runs pytest and then `signoff run` on every configuration in `signoff/`. `bash .ci/run` does the same on a fresh machine, after it installs what it needs.
 
-Other targets: `make tables` regenerates the sizing tables from ngspice, `make synth` synthesises the controller, `make flow` takes it through the stock OpenROAD flow, `make hold` runs the top-plate leakage testbench at fast_hot, `make layout` draws the capacitor core and `make layout-png` draws its picture.
+Other targets: `make tables` regenerates the sizing tables from ngspice, `make synth` synthesises the controller, `make flow` takes it through the stock OpenROAD flow, `make hold` runs the top-plate leakage testbench at fast_hot, `make layout` draws the capacitor core and the comparator and `make layout-png` draws their pictures.
 
 ## Ports
 
@@ -130,54 +132,70 @@ The script takes the unit side (`--unit`, 9 by default) and the lengths of the r
 
 The core alone reads about -0.08 LSB at word 16 without mismatch. In the whole converter, with the top-plate switch and its wire on L, the static DAC testbench reads 0.001 LSB there (`signoff sim signoff/sar10.toml dacstatic --corner typ --samples 0`).
 
+## Comparator
+
+The comparator is drawn by `layout/comp.py`, a gdstk script that `make layout` runs beside the core's, to build/layout/comp.gds. It is 17.7 x 20.5 um (362 um² as LVS reports it).
+
+![Comparator, extracted and signed off in signoff/comp.toml](doc/plots/comp_layout.png)
+
+The input pair sits at the bottom in two rows of 1 um fingers, dummy, A, A, B, B, dummy over dummy, B, B, A, A, dummy, so each device of the pair is four fingers in common centroid with a dummy at each end of each row. The two integration capacitors lie over the pair, drawn alike and mirrored, each strapped to its drain column. A closed substrate ring surrounds the pair and its capacitors. Above the ring sit the latch, the reset switches and the set-reset latch, every device of a pair mirrored about the vertical centre line, then the clock gate and enable rows, so every clocked device stays behind the ring. The nets run on Metal3 channels, where each net of a pair runs over its partner's mirrored stubs and RST runs on two tracks, one either side of LP and LN. The only part that is no mirror image is the crossover of the pair's lower row at the centre line, where DP and DN, and INP and INN, must change places on different layers.
+
+Every device is drawn as the kit's PCell draws it. `scripts/pcell_compare.py` (run by pytest with `$PYTHON_EXE`) places the kit's PCell of every size in cells/comp.spice beside the script's own device and finds no difference on Activ, GatPoly, Cont, Metal1, pSD, NWell, MIM, Metal5, Vmim and TopMetal1 (XOR in KLayout). In the extraction the mirrored nets agree within 1 % in total capacitance (DP 5.63 against DN 5.58 fF, LP 9.21 against LN 9.20 fF), and INP and INN within 2.3 %.
+
+Without mismatch the drawn comparator's threshold lies -0.165, -0.103 and -0.212 mV from zero at typ, slow_cold and fast_hot (project row comparator_offset_nominal, at most 0.3 mV either way). The first drawing, with the channel tracks packed without regard to symmetry, had -7.26 mV at typ. RST then coupled 2.80 fF onto LP and 1.29 fF onto LN, and every code of the convert testbench came out 5 LSB low. Routing the pairs as mirror images brought it to -0.17 mV.
+
+The trip testbench (signoff/comp.toml) drives the extracted comparator through the array with the convert testbench's clock, time step and options, and bisects its threshold at X to 0.02 mV. It resolves 0.01 mV at every corner. The threshold moves by 0.0002 mV between X at VCM and X 13 mV below it, as during a conversion, and by under 0.00001 mV with a guard ten times finer. After a strong high decision the threshold lies 0.10 to 0.30 mV above where it lies after a strong low one, so the hysteresis misses the 0.1 mV aimed for at every corner (0.200, 0.100 and 0.296 mV at typ, slow_cold and fast_hot). The three figures are stretch rows, printed and not gating. See the note on code 1003 at fast_hot.
+
 ## Verification
 
 | Testbench | Kind | What it does |
 |---|---|---|
-| convert | command | trim search on the static DAC, then the whole converter on eight DC inputs (codes 20, 150, 333, 511, 512, 700, 888, 1003), then the model on the same inputs |
+| convert | command | trim search on the static DAC, then the whole converter on eight DC inputs (codes 20, 150, 333, 511, 512, 700, 888, 1003), each run starting with VCM pulled to half of VREF by the testbench for 6 us, then the model on the same inputs |
 | track | deck | error of the sampled input after a full-scale step and after steps to mid-scale from codes 1003 and 20 |
-| dacstatic | command | drivers and array as a transient with the real track and hold times, every trim word in the nominal run, and in a mismatch draw the search words, the held word and mid-code |
+| dacstatic | command | drivers and array as a transient with the real track and hold times, every trim word in the nominal run, and in a mismatch draw the search words, the held word and mid-code; the nominal run also reads the array for the model and compares its boundary error with the transistors' at the held word and either side (row model_boundary) |
 | noise | deck | .noise of the comparator at its integration bias, plus kT/C of X, both referred to the input by the gain from the array |
-| offset | deck | slow ramp across the comparator up to its first decision, 30 mismatch samples |
+| offset | deck | slow ramp across the comparator up to its first decision, then five halvings of that bracket by single decisions from a held input, 30 mismatch samples and the nominal comparator at every corner |
 | power | command | four conversions on transistors, plus OpenSTA on the routed controller |
 | powerup | command | VDD, VREF, the inputs and the logic levels ramp from 0 V in 10 us with the 1 MHz clock running and RST_N low, RST_N is released 30 us after the ramp (the datasheet's wait), then the first conversion of an input at code 20 (project row powerup_first_code) |
-| model | command | array by AC runs of the sampling unit and the termination at all 32 trim words, and leakage of X and L by DC runs, at the corner and again at 1.2 V and 27 C, then 200 mismatch draws, each trimmed on the second reading and judged on the first |
+| model | command | array by AC runs of each side's own sampling unit and termination at all 32 trim words, and leakage of X and L of each side by DC runs, at the corner and again at 1.2 V and 27 C, then 200 mismatch draws, each trimmed on the second reading and judged on the first |
 | hold | deck | leakage of X through its off switches, X 0.42 V below VCM for 3 us, on the capacitance and gain of X read from the array (row hold_leakage) |
 | logic, reset, upset | command | self-checking SystemVerilog testbench, the reset test, and upsets of the state registers in every cycle, in Icarus |
 | flow | command | stock OpenROAD flow of the controller, with slack at the slow and fast corners |
 | array | command | the extracted capacitor core alone, each plate through 7.7 kOhm, AC responses of bits 0 to 9 at trim words 0, 16 and 31 (signoff/cdac.toml) |
-| noise (signoff/comp.toml) | deck | the noise testbench on the comparator, for the row comp_noise that holds once the comparator is drawn |
+| noise (signoff/comp.toml) | deck | the noise testbench on the extracted comparator alone, with the sampled capacitance of the extracted core, its bank gates driven from ideal sources (row comp_noise) |
+| trip (signoff/comp.toml) | command | the threshold of the extracted comparator through the array at the convert testbench's time step, after a wait, at the conversion's common mode, after a strong decision of either sign and with a guard ten times finer (stretch rows comp_resolution, comp_hysteresis, comp_cm_shift) |
 | track (signoff/frontend.toml) | deck | the track testbench on the input multiplexer and the top-plate switches, for the row frontend_track_settling that holds once both are drawn |
 
 The controller runs in ngspice as d_cosim under Icarus, and its outputs reach the analog blocks through the PDK's standard cells at transistor level. Every input of a testbench is fed through a real source: analog inputs through 1 kOhm with 1 pF at the pin, VREF through 50 Ohm, VDD through 1 Ohm, and logic inputs with 5 ns edges.
 
-Four faults are planted in copies of the project and must be caught: the controller's result register taking the last trial word instead of the last decision (caught by the logic testbench), the comparator's input pair drawn at a tenth of its width (caught by the noise row at fast_hot), the wiring load of LP typed as 10 pF instead of 10 fF, which the model takes from its block simulations of the array (caught by the model's DNL at every corner), and one unit of the capacitor core's centroid pattern typed as bit 8 instead of bit 9 (caught by LVS of the core).
+Four faults are planted in copies of the project and must be caught: the controller's result register taking the last trial word instead of the last decision (caught by the logic testbench), the comparator's input pair drawn at a tenth of its width, in its schematic and its layout (caught by the noise row at fast_hot), the wiring load of LP typed as 10 pF instead of 10 fF, which the model takes from its block simulations of the array (caught by the model's DNL at every corner), and one unit of the capacitor core's centroid pattern typed as bit 8 instead of bit 9 (caught by LVS of the core).
 
 ## Run time
 
-The clean-clone CI run named above took 1009 s (16.8 minutes) of wall time on 8 cores with an empty HOME, and 109.0 CPU-minutes in all, the user and system time of `.ci/run` and all its children, which it prints at its end. The four configurations are signed off side by side. Their sign-off runs took 955 s and 105.5 CPU-minutes (sar10), 154 s and 1.3 CPU-minutes (frontend), 21 s and 0.9 CPU-minutes (cdac, with its layout checks and the LVS rerun of its planted fault) and 19 s and 0.4 CPU-minutes (comp). The rest went to the Python packages, the build and pytest. At this rate a machine with two cores needs about an hour for the whole run. A second clean-clone CI run, of commit 7bc4882, which changes only documents, plots and the run-time table's script, gave the same figure in every row and took 1084 s and 117.2 CPU-minutes, so the margin to the 120 CPU-minutes aimed for is small and moves with the machine's load.
+The clean-clone CI run named above took 904 s (15.1 minutes) of wall time on 8 cores with an empty HOME, and 97.6 CPU-minutes in all, the user and system time of `.ci/run` and all its children, which it prints at its end. The four configurations are signed off side by side. Their sign-off runs took 866 s and 88.0 CPU-minutes (sar10), 339 s and 7.0 CPU-minutes (comp, with the layout checks of the comparator and the capacitor core), 142 s and 1.0 CPU-minutes (frontend) and 22 s and 0.8 CPU-minutes (cdac, with its layout checks and the LVS rerun of its planted fault). The rest went to the Python packages, the build and pytest. The earlier run of commit a827ab3 on a clean clone held to two cores of an 8-core machine took 4537 s and 145.8 CPU-minutes, each ngspice run costing about 1.5 times its CPU time on 8 cores while the four configurations shared two cores, so a machine with two cores leaves less room than the CPU-minutes suggest. The same run on 8 cores took 90.7 to 117.2 CPU-minutes with the machine's load.
 
 `.ci/run` also prints the CPU time of every testbench run, which scripts/runtime.py reads from the run logs, the shell's `times` of each command testbench and ngspice's analysis time of each deck. The table gives those CPU-minutes for the same run, with the reruns of the planted faults under the testbench that they rerun.
 
 | Configuration | Testbench | typ | slow_cold | fast_hot | Total |
 |---|---|---|---|---|---|
-| cdac | array | 0.2 (10 draws) | 0.2 (10 draws) | 0.2 (10 draws) | 0.6 |
-| comp | noise | 0.3 | 0.3 | 0.2 | 0.8 |
-| frontend | track | | 2.4 | | 2.4 |
-| sar10 | convert | 16.0 | 15.8 | 15.8 | 47.6 |
-| sar10 | dacstatic (nominal run and 10 draws) | 7.0 | 9.7 | 9.6 | 26.2 |
-| sar10 | power | 8.8 | | | 8.8 |
-| sar10 | powerup | 3.5 | 3.4 | 3.5 | 10.4 |
-| sar10 | offset (30 draws) | 5.7 | | | 5.7 |
-| sar10 | track | | 2.3 | | 2.3 |
-| sar10 | model | 0.5 | 0.5 | 0.6 | 1.6 |
-| sar10 | model, fault cdac_wires_lp_prefix | 0.5 | 0.7 | 0.7 | 1.9 |
-| sar10 | flow | 1.5 | | | 1.5 |
+| cdac | array | 0.2 (10 draws) | 0.2 (10 draws) | 0.2 (10 draws) | 0.5 |
+| comp | noise | 0.3 | 0.3 | 0.3 | 0.9 |
+| comp | trip | 2.2 | 2.3 | 1.9 | 6.4 |
+| frontend | track | | 2.2 | | 2.2 |
+| sar10 | convert | 12.6 | 12.1 | 12.8 | 37.5 |
+| sar10 | dacstatic (nominal run with the model's reading, and 10 draws) | 6.0 | 7.8 | 7.7 | 21.5 |
+| sar10 | power | 6.5 | | | 6.5 |
+| sar10 | powerup | 2.8 | 2.6 | 2.7 | 8.1 |
+| sar10 | offset (30 draws at typ, nominal at every corner) | 8.1 | 0.2 | 0.3 | 8.6 |
+| sar10 | track | | 2.6 | | 2.6 |
+| sar10 | model | 0.5 | 0.6 | 0.7 | 1.7 |
+| sar10 | model, fault cdac_wires_lp_prefix | 0.5 | 0.6 | 0.7 | 1.9 |
+| sar10 | flow | 1.2 | | | 1.2 |
 | sar10 | noise | 0.1 | 0.1 | 0.2 | 0.4 |
 | sar10 | noise, fault comp_narrow_pair | 0.1 | 0.1 | 0.1 | 0.4 |
 | sar10 | hold, logic, reset, upset, and logic under the fault logic_last_decision | under 0.1 | | | under 0.1 |
 
-The figures of the decks leave out ngspice's parsing and set-up, so the hold testbench reads under a second a corner, although each run takes about 3 s. CPU time on these machines rises with the load. The same comparator deck took 7.6 s alone and 14 s with seven others beside it, and the convert runs took 278 to 300 s in one earlier sign-off and 463 to 485 s in another of the same code, so compare figures of different runs with care. The longest testbench is convert, whose four runs of two conversions took 225 to 236 s of CPU each, with a trim search of 23 to 25 s, 15.8 to 16.0 CPU-minutes a corner. Its runs are dominated by transistor evaluation at the time points that the clock edges and the comparator's step guard require (see the note on the converter's run time). The static DAC testbench reads every trim word only in its nominal run, and a mismatch draw reads at the corner only the words that its rows need (see the note on the static DAC testbench's run time). The model's draws convert all inputs of a call bit by bit together (see the note on the model's run time).
+The figures of the decks leave out ngspice's parsing and set-up, so the hold testbench reads under a second a corner, although each run takes about 3 s. CPU time on these machines rises with the load. The same comparator deck took 7.6 s alone and 14 s with seven others beside it, and the convert runs took 278 to 300 s in one earlier sign-off and 463 to 485 s in another of the same code, so compare figures of different runs with care. The longest testbench is convert, whose four runs of two conversions took 171 to 183 s of CPU each, with a trim search of about 21 s, 12.1 to 12.8 CPU-minutes a corner. In the run of commit a827ab3 it took 15.8 to 16.0 CPU-minutes a corner, with a hold of 150 us before the first conversion that a bench pull of VCM and a hold of 20 us have since replaced. The two runs had different loads beside them, so the saving is not known more closely (see the note on the converter's run time). Its runs are dominated by transistor evaluation at the time points that the clock edges and the comparator's step guard require. The static DAC testbench reads every trim word only in its nominal run, and a mismatch draw reads at the corner only the words that its rows need (see the note on the static DAC testbench's run time). The model's draws convert all inputs of a call bit by bit together (see the note on the model's run time).
 
 ## Documents
 

@@ -75,57 +75,63 @@ VCM comes from a divider of VREF with a time constant of about 30 us in track at
 | slow_cold | 0.3650 V | 0.3690 V | 20 |
 | fast_hot | 0.4246 V | 0.4277 V | 20 |
 
-With a wait of 20 us the first code was 21 at fast_hot (VCM 0.4117 V at the first track cycle), so 30 us is the shortest wait, in steps of 10 us, that gives the right first code at every corner. The earlier advice of about 200 us came from six time constants of the divider, which bring VCM within 1 mV of VREF / 2; the first code of this input does not need that. A positive full-scale input at code 1003 was 1002 at typ with no wait, and 1002 at fast_hot for every wait from 5 to 150 us, where its last decision lies 0.34 mV from the comparator's threshold, so it could not show VCM there (see the note on the first code after power-up). Run: `signoff sim signoff/sar10.toml powerup --corner typ`, and the same with `--corner slow_cold` and `--corner fast_hot`, each about 3.5 CPU-minutes.
+With a wait of 20 us the first code was 21 at fast_hot (VCM 0.4117 V at the first track cycle), so 30 us is the shortest wait, in steps of 10 us, that gives the right first code at every corner. The earlier advice of about 200 us came from six time constants of the divider, which bring VCM within 1 mV of VREF / 2; the first code of this input does not need that. A positive full-scale input at code 1003 was 1002 at typ with no wait, and 1002 at fast_hot for every wait from 5 to 150 us, where its last decision lies 0.34 mV from the comparator's threshold, so it could not show VCM there (see the note on the first code after power-up). Those runs were on the schematic comparator. On the drawn comparator, code 1003 at fast_hot converts as 1002 after power-up and in the convert testbench alike (see the note on code 1003 at fast_hot). Run: `signoff sim signoff/sar10.toml powerup --corner typ`, and the same with `--corner slow_cold` and `--corner fast_hot`, each about 2.7 CPU-minutes.
 
 TRIM is a static input. Change it only while the part is held in reset or while you discard the next two results, because a change during a conversion moves the LSB sub-array's weight in the middle of the bit cycles.
 
 ## Electrical characteristics
 
-The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit 30109c6, unless a row names another run. Later commits change only documents, plots and the script that lists the CPU time of each testbench. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core extracted from its layout, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The comparator, switches, drivers and controller buffers are schematics in every row.
+The figures come from the sign-off run inside a clean-clone CI run (`bash .ci/run`, which runs `signoff run` on every configuration in signoff/ with fixed seeds) of commit 12ae9a4, unless a row names another run. Later commits change only documents, plots and the plotting script. The corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passives) and fast_hot (ff, 1.32 V, 85 C, best-case passives). In the Source column, "extracted" means ngspice on the transistor schematics of the blocks with the capacitor core and the comparator extracted from their layouts, and "model" means the Python charge model whose parameters come from AC and DC runs of the extracted array and from the noise testbench at the same corner. The switches, drivers and controller buffers are schematics in every row.
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|---|
-| worst code error of the 8 DC inputs | at most 1 LSB at typ, 2 LSB at every corner | 0 | 0 | 0 | convert | extracted |
+| worst code error of the 8 DC inputs | at most 1 LSB at typ, 2 LSB at every corner | 0 | 0 | 1 | convert | extracted |
 | input settling in one track cycle, worst of three steps | at most 0.5 LSB | | 0.014 LSB | | track | extracted |
 | boundary error after trim, worst of 10 draws | at most 0.25 LSB | 0.064 | 0.063 | 0.140 | dacstatic | extracted |
 | boundary error at mid-code, worst of 10 draws | at most 3 LSB | 0.064 | 0.098 | 0.140 | dacstatic | extracted |
 | trim range, nominal | at least 3 LSB | 3.69 | 3.71 | 3.62 | dacstatic | extracted |
 | trim step, nominal | at most 0.3 LSB | 0.260 | 0.262 | 0.264 | dacstatic | extracted |
 | DNL, worst of 200 trimmed draws | below 0.75 LSB | 0.514 | 0.545 | 0.490 | model | model |
-| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.284 | 0.304 | 0.302 | model | model |
-| input-referred noise, kT/C and comparator | at most 0.70 mV rms | 0.314 | 0.218 | 0.410 | noise | extracted array, comparator estimate from .noise |
-| power at 1.2 V, 27 C | at most 6 uW | 2.67 uW | | | power | extracted, controller routed |
-| model codes against transistor codes, 8 DC inputs | within 1 LSB | 0 | 0 | 0 | convert | model and extracted |
+| INL, worst of 200 trimmed draws | below 1.5 LSB | 0.285 | 0.304 | 0.302 | model | model |
+| input-referred noise, kT/C and comparator | at most 0.70 mV rms | 0.263 | 0.189 | 0.342 | noise | extracted, comparator estimate from .noise |
+| power at 1.2 V, 27 C | at most 6 uW | 2.73 uW | | | power | extracted, controller routed |
+| model codes against transistor codes, 8 DC inputs | within 1 LSB | 0 | 0 | 1 | convert | model and extracted |
 | first code after power-up, input at code 20, RST_N released 30 us after the 10 us ramp (a row of the project's own) | 0 LSB from the code of convert | 0 | 0 | 0 | powerup | extracted |
-| SNDR, worst of 200 draws (stretch) | at least 56 dB | 59.60 | 60.21 | 58.85 | model | model |
+| SNDR, worst of 200 draws (stretch) | at least 56 dB | 59.94 | 60.33 | 59.33 | model | model |
 | controller testbench, failures in 3000 conversions | 0 | 0 | | | logic | RTL |
 | unknown outputs after reset | 0 | 0 | | | reset | RTL |
 | controller route violations | 0 | 0 | | | flow | routed |
 | controller worst slack, slow and fast Liberty corners with 5 % derate | at least 0 ns | 0.286 ns, 0.118 ns | | | flow | routed |
 
-Two more rows are the project's own and gate CI like the others:
+Four more rows are the project's own and gate CI like the others:
 
 | Parameter | Limit | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|---|
-| charge lost by X through its off switches in 3 us, 0.42 V below VCM, referred to the input | at most 0.25 LSB | 0.002 | 0.0004 | 0.204 | hold | extracted |
+| charge lost by X through its off switches in 3 us, 0.42 V below VCM, referred to the input | at most 0.25 LSB | 0.002 | 0.0005 | 0.204 | hold | extracted |
+| comparator threshold without mismatch | within ±0.3 mV | -0.165 mV | -0.103 mV | -0.212 mV | offset | extracted |
+| model's boundary error against the transistors', held trim word and either side, largest difference | at most 0.05 LSB | 0.011 | 0.012 | 0.0495 | dacstatic | model and extracted |
 | upsets of the controller's state after which no EOC follows within 40 edges, of 192 | 0 | 0 | | | upset | RTL |
 
 The following figures are reported and gate nothing:
 
 | Figure | typ | slow_cold | fast_hot | Testbench | Source |
 |---|---|---|---|---|---|
-| comparator offset, sigma of 30 mismatch draws | 2.52 mV | | | offset | schematic |
+| comparator offset, sigma of 30 mismatch draws | 2.45 mV | | | offset | extracted |
+| comparator noise alone with the drawn core's kT/C (comp_noise, signoff/comp.toml) | 0.261 mV rms | 0.188 mV rms | 0.339 mV rms | noise | extracted |
+| comparator resolution at the convert time step (stretch, aim 0.1 mV) | 0.010 mV | 0.010 mV | 0.010 mV | trip | extracted |
+| comparator hysteresis (stretch, aim 0.1 mV, missed) | 0.200 mV | 0.100 mV | 0.296 mV | trip | extracted |
+| comparator threshold shift, X at VCM against 13 mV below (stretch, aim 0.1 mV) | 0.0002 mV | 0.0002 mV | 0.0002 mV | trip | extracted |
 | worst single boundary step, nominal, which no trim reaches | 0.084 LSB | 0.119 LSB | 0.205 LSB | dacstatic | extracted |
 | worst single boundary step in the 10 mismatch draws of each corner | | 0.347 LSB (worst of all three corners) | | dacstatic | extracted |
 | leakage current of X, 0.42 V below VCM | | | 0.43 nA | hold | extracted |
 | trim word of the static search, nominal | 16 | 16 | 16 | dacstatic, convert | extracted |
 | trim word of the production procedure on the model, nominal, chosen at 1.2 V and 27 C | 16 | 16 | 16 | convert | model |
 | trim words chosen in the boundary draws | 16 in all 10 | 16 in 9, 15 in one | 16 in all 10 | dacstatic | extracted |
-| VCM at the first track cycle | 0.4493 V | 0.4491 V | 0.4501 V | convert | extracted |
-| range of LP and LN through the 8 conversions | 0.044 to 0.867 V | 0.043 to 0.861 V | 0.045 to 0.874 V | convert | extracted |
-| power split: VDD, VREF, controller | 0.26, 1.07, 1.33 uW | | | power | extracted, controller routed |
+| VCM at the first track cycle, after the testbench's pull | 0.4499 V | 0.4499 V | 0.4500 V | convert | extracted |
+| range of LP and LN through the 8 conversions | 0.045 to 0.867 V | 0.044 to 0.862 V | 0.046 to 0.874 V | convert | extracted |
+| power split: VDD, VREF, controller | 0.33, 1.07, 1.33 uW | | | power | extracted, controller routed |
 
-The power of the controller comes from OpenSTA on the routed netlist with the switching activity of 200 conversions of its testbench, at the typical Liberty corner. DNL and INL are taken over the whole code range of each draw after the production trim, with the comparator noise left out. The trim word of each draw is chosen on the array read at the corner's process with 1.2 V and 27 C, and the figures are taken on the array read at the corner. SNDR includes the noise and the mismatch of the draw.
+At fast_hot the input at code 1003 converts as 1002, where the model gives 1003, which the rows allow (1 LSB). Its last decision lies 0.34 mV from zero at X, within the drawn comparator's offset without mismatch (-0.21 mV) and its hysteresis (0.30 mV). The power of the controller comes from OpenSTA on the routed netlist with the switching activity of 200 conversions of its testbench, at the typical Liberty corner. DNL and INL are taken over the whole code range of each draw after the production trim, with the comparator noise left out. The trim word of each draw is chosen on the array read at the corner's process with 1.2 V and 27 C, and the figures are taken on the array read at the corner. SNDR includes the noise and the mismatch of the draw.
 
 ## Production trim
 
@@ -141,9 +147,10 @@ Averaging over all 31 boundaries keeps a single wide MSB step (such as 511 to 51
 
 ## What is not signed off
 
-Every row of the specification is built and met at every corner in the run above. signoff/pending holds the two rows of the comparator and of the front-end switches, which hold only once those blocks are drawn; their schematics meet both. The following are not signed off or not known:
+Every row of the specification is built and met at every corner in the run above. signoff/pending holds the row of the front-end switches, which holds only once the input multiplexer and the top-plate switches are drawn; their schematics meet it. The following are not signed off or not known:
 
-- The comparator, switches, drivers, controller buffers and the other blocks outside the capacitor core are not drawn, so every figure rests on their schematics with estimated wire loads, and the area of the whole macro is not known.
+- The switches, drivers, controller buffers and the other blocks outside the capacitor core and the comparator are not drawn, so every figure rests on their schematics with estimated wire loads, and the area of the whole macro is not known.
+- The comparator's hysteresis, the shift of its threshold after a decision of the opposite sign, is 0.10 to 0.30 mV on the drawn comparator and misses the 0.1 mV aimed for at every corner. It gates nothing (see the note on code 1003 at fast_hot).
 - Noise is an estimate from .noise of the comparator at its integration bias plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - DNL, INL and SNDR come from the model, whose parameters come from block simulations of the extracted array at the same corner. The transistor-level converter was run on 8 DC inputs at each corner, not on a ramp or a sine.
 - The production trim procedure was run on the model only, not on output codes of the transistor-level converter.
@@ -158,7 +165,7 @@ Every figure above can be rerun from the project root. `make setup` installs the
 | `make test` | pytest, then `signoff run` on every configuration in signoff/, as CI does |
 | `make convert` | the whole converter on the eight DC inputs at typ |
 | `make hold` | the leakage of X at fast_hot |
-| `make layout`, `make layout-png` | the capacitor core and its picture |
+| `make layout`, `make layout-png` | the capacitor core and the comparator, and their pictures |
 | `make flow` | the controller through the stock OpenROAD flow |
 | `make datasheet` | the plots below, from the last sign-off run in build/signoff/sar10 |
 
@@ -166,7 +173,7 @@ One testbench at one corner runs as `signoff sim signoff/sar10.toml BENCH --corn
 
 ## Plots
 
-Every plot is generated by scripts/plots.py (`make datasheet`) from the sign-off run named in its footer, except the layout, which scripts/layout_png.py draws from the core that `make layout` writes.
+Every plot is generated by scripts/plots.py (`make datasheet`) from the sign-off run named in its footer, except the layouts, which scripts/layout_png.py draws from the core and the comparator that `make layout` writes.
 
 ![DNL and INL of the worst trimmed draws at typ](plots/dnl_inl.png)
 
@@ -187,3 +194,7 @@ XP, XN, LP and LN through the first conversion of the convert testbench at slow_
 ![Capacitor core](plots/cdac_layout.png)
 
 The drawn capacitor core, 55 686 um², which passes DRC and LVS in `signoff run signoff/cdac.toml`.
+
+![Comparator](plots/comp_layout.png)
+
+The drawn comparator, 17.7 x 20.5 um (362 um² as LVS reports it), which passes DRC and LVS in `signoff run signoff/comp.toml`. The input pair in common centroid sits at the bottom inside a substrate ring, with the integration capacitors over it, and the latch, reset, set-reset and clock gate rows above the ring.
