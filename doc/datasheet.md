@@ -189,7 +189,7 @@ Mean boundary error of the 31 sub-array boundaries against the trim word at the 
 
 ![One conversion at slow_cold](plots/conversion_slow_cold.png)
 
-XP, XN, LP and LN through the first conversion of the convert testbench at slow_cold, input at code 1003 (extracted array with the transistor blocks).
+XP, XN, LP and LN through the first conversion of the convert testbench at slow_cold, input at code 1003 (extracted capacitor core and comparator with the transistor blocks).
 
 ![Capacitor core](plots/cdac_layout.png)
 
