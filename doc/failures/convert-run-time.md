@@ -158,3 +158,21 @@ A hold of 10 us with the same pull converted every input at typ but stopped on "
 The 150 us hold left VCM 0.6 to 0.8 mV short of its final value at typ and slow_cold, which the pull does not. The runs with the 150 us hold on the same revision took 214 to 229 s at typ, 168 to 174 s at slow_cold and 211 to 229 s at fast_hot, on a machine with other runs beside them, so the saving is not known more closely than the spread of the load.
 
 Runs: `signoff sim signoff/sar10.toml convert --corner typ`, and the same at slow_cold and fast_hot, once with each deck.
+
+### The pull with the comparator's schematic
+
+The pull was also checked with the comparator simulated from its schematic and the capacitor core extracted, as in the earlier tables of this note, so that the comparator's layout offset does not enter the comparison. Every code was exact at every corner, and no run stopped on "Timestep too small".
+
+| Corner | VCM at the first track cycle, 150 us hold, pull | LP, 150 us hold, pull | LN, 150 us hold, pull | CPU of the four runs, 150 us hold, pull | Whole testbench, 150 us hold, pull |
+|---|---|---|---|---|---|
+| typ | 0.4493 V, 0.4499 V | 0.0438 to 0.8345 V, 0.0444 to 0.8350 V | 0.0626 to 0.8665 V, 0.0631 to 0.8671 V | 198.0 to 221.5 s, 179.6 to 194.1 s | 14.6, 12.9 CPU-minutes |
+| slow_cold | 0.4491 V, 0.4499 V | 0.043 to 0.834 V, 0.0440 to 0.8343 V | 0.065 to 0.861 V, 0.0660 to 0.8615 V | 216.2 to 255.3 s, 158.5 to 163.4 s | 16.1, 11.4 CPU-minutes |
+| fast_hot | 0.4501 V, 0.4500 V | 0.045 to 0.836 V, 0.0453 to 0.8356 V | 0.062 to 0.874 V, 0.0614 to 0.8740 V | 216.1 to 260.5 s, 165.9 to 171.3 s | 16.4, 12.0 CPU-minutes |
+
+The typ figures of the 150 us hold come from a run on the revision before the pull, on the same machine, and the slow_cold and fast_hot figures from the table of the guard above. The CPU times still carry the spread of the load, but the time points do not: at typ a run has 27 539 to 27 909 of them with the pull and 30 113 to 30 463 with the 150 us hold.
+
+VCM now sits 0.6 mV (typ) and 0.8 mV (slow_cold) above its value with the 150 us hold, because that hold ended at five time constants. In the typ run of the inputs 1003 and 20 with the hold, VCM followed 0.44979 V − 19.4 mV · exp(−t / 31 us) from 40 us on, so it was still 0.5 mV short at the first track cycle. The pull leaves VCM at half of VREF, and the divider alone gives 0.44999 V there at typ. The 0.2 mV between the two is the leakage of the nodes on VCM, which VCM then follows with the divider's time constant. At fast_hot the hold lasted eight time constants, and both decks agree within 0.1 mV.
+
+The power testbench builds its decks with the same function. With the pull, it gave 2.665 uW in all at typ (VDD 0.262, VREF 1.069, controller 1.334 uW), against 2.666 uW in the run of the guard above, and its two runs took 198.3 and 198.7 s of CPU.
+
+Runs, with the comparator's `layout` line taken out of the configuration: `CONVERT_PARALLEL_RUNS=2 /usr/bin/time -v signoff sim signoff/sar10.toml convert --corner typ`, the same with `--corner slow_cold` and `--corner fast_hot`, one corner at a time, and `signoff sim signoff/sar10.toml power --corner typ --samples 0`. The fit of VCM comes from a copy of the typ deck of the 150 us hold stopped at 153.6 us with `wrdata` of VCM, and the divider's value from an operating point of vcmgen alone on 0.9 V.
