@@ -172,7 +172,7 @@ Four faults are planted in copies of the project and must be caught: the control
 
 ## Run time
 
-The clean-clone CI run named above took 904 s (15.1 minutes) of wall time on 8 cores with an empty HOME, and 97.6 CPU-minutes in all, the user and system time of `.ci/run` and all its children, which it prints at its end. The four configurations are signed off side by side. Their sign-off runs took 866 s and 88.0 CPU-minutes (sar10), 339 s and 7.0 CPU-minutes (comp, with the layout checks of the comparator and the capacitor core), 142 s and 1.0 CPU-minutes (frontend) and 22 s and 0.8 CPU-minutes (cdac, with its layout checks and the LVS rerun of its planted fault). The rest went to the Python packages, the build and pytest. The earlier run of commit a827ab3 on a clean clone held to two cores of an 8-core machine took 4537 s and 145.8 CPU-minutes, each ngspice run costing about 1.5 times its CPU time on 8 cores while the four configurations shared two cores, so a machine with two cores leaves less room than the CPU-minutes suggest. The same run on 8 cores took 90.7 to 117.2 CPU-minutes with the machine's load.
+The clean-clone CI run named above took 904 s (15.1 minutes) of wall time on 8 cores with an empty HOME, and 97.6 CPU-minutes in all, the user and system time of `.ci/run` and all its children, which it prints at its end. The four configurations are signed off side by side. Their sign-off runs took 866 s and 88.0 CPU-minutes (sar10), 339 s and 7.0 CPU-minutes (comp, with the layout checks of the comparator and the capacitor core), 142 s and 1.0 CPU-minutes (frontend) and 22 s and 0.8 CPU-minutes (cdac, with its layout checks and the LVS rerun of its planted fault). The rest went to the Python packages, the build and pytest. The earlier run of commit a827ab3 on a clean clone held to two cores of an 8-core machine took 4537 s and 145.8 CPU-minutes, each ngspice run costing about 1.5 times its CPU time on 8 cores while the four configurations shared two cores, so a machine with two cores leaves less room than the CPU-minutes suggest. The same run on 8 cores took 90.7 to 117.2 CPU-minutes with the machine's load. A second clean-clone CI run, of commit 36c0168, which changes only documents, plots and the plotting script, ran while other simulations shared the machine. It was green with the same figure in every row, but took 1274 s and 123.2 CPU-minutes, every testbench about 30 % more than in the run above, which is over the 120 CPU-minutes aimed for. Keep the machine free of other work while CI runs.
 
 `.ci/run` also prints the CPU time of every testbench run, which scripts/runtime.py reads from the run logs, the shell's `times` of each command testbench and ngspice's analysis time of each deck. The table gives those CPU-minutes for the same run, with the reruns of the planted faults under the testbench that they rerun.
 
