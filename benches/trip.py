@@ -24,9 +24,10 @@ FINE_STEP = convert.FINE_STEP
 FINE_WINDOW = convert.FINE_WINDOW
 REFERENCE_STEP = FINE_STEP / 10
 # Hold the finer guard of the reference from the deciding edge until this long after the latch nodes were
-# VDD / 2 apart in the trials at the convert step. The decision is made by then, and the whole window at
-# the finer step would cost about 13 s of CPU a decision at fast_hot.
-REFERENCE_MARGIN = 5e-9
+# VDD / 2 apart in the trials at the convert step, which can be shorter or longer than FINE_WINDOW. The
+# decision is made by then, and the whole window at the finer step would cost about 13 s of CPU a
+# decision at fast_hot.
+REFERENCE_MARGIN = 2e-9
 # The array passes about 0.94 of a bottom-plate step to X. The searches run on the bottom plates, and
 # every figure is read from X itself.
 GAIN = 0.94
@@ -34,11 +35,10 @@ GAIN = 0.94
 # first group), so the conversion's trials drop the bottom plates' common mode by that much.
 CM_DROP = 13e-3
 STRONG = 20e-3
-# first search, at X
-WIDE = 5e-3
+# Search brackets at X: the first one's half width, the width that every search ends with, and the reach.
+WIDE = 0.32e-3
 WIDTH = 0.02e-3
 REACH = 50e-3
-RESOLUTION_DISTANCES = (0.08e-3, 0.04e-3)
 # Controls move this long after a rising clock edge starts, as the controller's outputs do through the
 # input bridge, the cosimulation, the output bridges and their buffers.
 CONTROL_DELAY = 2.6e-9
@@ -89,10 +89,11 @@ def reference_steps(edge, window):
     return "pwl(" + " ".join(f"{moment:.12g} {value:g}" for moment, value in points) + ")"
 
 
-def deck(header, netlist, vdd, reference_window=0.0):
+def deck(header, netlist, vdd, reference_window=0.0, discharged=False):
     """Deck of two decisions of the comparator behind the array, at falling(1) and falling(2).
 
     The operating point holds CMP_EN low, as a long wait does, and the first decision follows one open cycle.
+    With discharged, the comparator's tail node starts at 0 V, as after a power-up.
     """
     plates = [rising(index) + CONTROL_DELAY for index in (1, 2)]
     lines = [
@@ -156,7 +157,7 @@ def deck(header, netlist, vdd, reference_window=0.0):
     lines += [
         "",
         "* Start OUT low, where the clear holds it while CMP_EN is low, to keep Newton off the latch's middle.",
-        f".ic v(out)=0 v(xc.outb)={vdd:.4g}",
+        f".ic v(out)=0 v(xc.outb)={vdd:.4g}" + (" v(xc.tail)=0" if discharged else ""),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -222,24 +223,26 @@ def bracket(trials):
     return (upper + lower) / 2, upper - lower
 
 
-def plate_value(trials, target):
-    """Bottom-plate value that puts X at the target difference, from a straight line through the trials."""
-    values = np.array([trial.value for trial in trials])
-    if np.ptp(values) == 0:
-        raise ValueError("the trials hold a single bottom-plate value, so they give no gain")
-    slope, offset = np.polyfit(values, [trial.vd for trial in trials], 1)
-    return (target - offset) / slope
+def widened(found, below, above):
+    """A bracket grown by whole widths of found below and above it, so that its middles fall on found's ends."""
+    low, high = found
+    return low - below * (high - low), high + above * (high - low)
 
 
-def resolution(trials, threshold, uncertainty):
-    """Smallest distance at X from the threshold at which a trial and every farther trial decided right.
+def resolution(trials, reference):
+    """Smallest distance at X from the reference threshold at which a trial and every farther trial decided right.
 
-    Trials closer than uncertainty cannot be judged and are left out.
+    A trial is judged by its bottom-plate value against the reference trials: right if it decided high at
+    or above the lowest value that the reference decided high, or low at or below the highest that it
+    decided low. Trials between those two cannot be judged and are left out.
     """
-    judged = sorted(((abs(trial.vd - threshold), (trial.vd > threshold) == trial.high) for trial in trials
-                     if abs(trial.vd - threshold) > uncertainty), reverse=True)
+    centre, _ = bracket(reference)
+    upper = min(trial.value for trial in reference if trial.high)
+    lower = max(trial.value for trial in reference if not trial.high)
+    judged = sorted(((abs(trial.vd - centre), trial.high == (trial.value >= upper)) for trial in trials
+                     if trial.value >= upper or trial.value <= lower), key=lambda item: (-item[0], item[1]))
     if not judged:
-        raise ValueError(f"no trial lies farther than {uncertainty:.3g} V from the threshold")
+        raise ValueError("every trial lies inside the reference bracket")
     if not judged[0][1]:
         raise ValueError(f"the farthest trial, {judged[0][0]:.3g} V from the threshold, decided wrongly")
     smallest = judged[0][0]
@@ -253,17 +256,17 @@ def resolution(trials, threshold, uncertainty):
 def figures(groups):
     """Figures in mV and V from the trials of each condition."""
     thresholds, widths = {}, {}
-    for name in ("first_vcm", "first_conversion", "after_low", "after_high", "reference"):
+    for name in ("first_vcm", "first_conversion", "first_power_up", "after_low", "after_high", "reference"):
         thresholds[name], widths[name] = bracket(groups[name])
-    judged = groups["after_low"] + groups["resolution"]
     result = {f"threshold_{name}_mv": value * 1e3 for name, value in thresholds.items()}
     result["bracket_mv"] = max(widths.values()) * 1e3
     for name, key in (("first_vcm", "cm_vcm_v"), ("first_conversion", "cm_conversion_v")):
         result[key] = float(np.mean([trial.common for trial in groups[name]]))
-    result["resolution_mv"] = resolution(judged, thresholds["reference"], widths["reference"] / 2) * 1e3
+    result["resolution_mv"] = resolution(groups["after_low"], groups["reference"]) * 1e3
     result["hysteresis_mv"] = abs(thresholds["after_high"] - thresholds["after_low"]) * 1e3
     result["cm_shift_mv"] = abs(thresholds["first_vcm"] - thresholds["first_conversion"]) * 1e3
-    result["first_shift_mv"] = abs(thresholds["first_conversion"] - thresholds["after_low"]) * 1e3
+    result["first_shift_mv"] = max(abs(thresholds[name] - thresholds["after_low"])
+                                   for name in ("first_conversion", "first_power_up")) * 1e3
     result["step_shift_mv"] = abs(thresholds["reference"] - thresholds["after_low"]) * 1e3
     result["regeneration_ns"] = max(trial.regeneration for trials in groups.values() for trial in trials) * 1e9
     return result
@@ -341,7 +344,7 @@ class Bench:
 
     def decide(self, name, value, shift, prime=None, high_before=False):
         """OUT after the first decision (prime None) or the second at value, with the plates moved by shift."""
-        decision = 1 if prime is None else 2
+        decision, started = 1 if prime is None else 2, time.process_time()
 
         # Rebuild the circuit before every run. A second run keeps the XSPICE register's state from the
         # first, so CMP_EN never rose and the comparator took no decision.
@@ -364,7 +367,8 @@ class Bench:
         trial = Trial(name, value, vd, common, after > self.vdd / 2, regeneration)
         self.groups.setdefault(name, []).append(trial)
         print(f"{name}: plates {value * 1e3:+.5f} mV, X {vd * 1e3:+.5f} mV at {common:.4f} V, "
-              f"OUT {'high' if trial.high else 'low'} after {regeneration * 1e9:.1f} ns", flush=True)
+              f"OUT {'high' if trial.high else 'low'} after {regeneration * 1e9:.1f} ns, "
+              f"{time.process_time() - started:.1f} s of CPU", flush=True)
         return trial.high
 
     def threshold(self, name, start, width=WIDTH, **condition):
@@ -381,30 +385,33 @@ def main():
     bench = Bench(Spice(folder / "trip.log"), vdd)
     bench.load(folder / "trip.sp")
 
-    # First decisions after the wait, at VCM and at the conversion's common mode
+    # Find the first decisions after a long wait, at VCM and at the conversion's common mode
     conversion = -CM_DROP / GAIN
     found = bench.threshold("first_vcm", (-WIDE / GAIN, WIDE / GAIN), shift=0.0)
-    found = bench.threshold("first_conversion", found, shift=conversion)
+    first = bench.threshold("first_conversion", found, shift=conversion)
 
-    # Decisions after a strong low and a strong high one
-    found = bench.threshold("after_low", found, shift=conversion, prime=-STRONG / GAIN)
-    bench.threshold("after_high", found, shift=conversion, prime=STRONG / GAIN, high_before=True)
+    # Find the decisions after a strong low and a strong high one. The search after a low decision starts
+    # eight bracket widths either side, so that its trials lie 0.01 to 0.08 mV from the threshold and
+    # show the resolution, and the one after a high decision looks above it.
+    found = bench.threshold("after_low", widened(first, 7, 8), shift=conversion, prime=-STRONG / GAIN)
+    bench.threshold("after_high", widened(found, 0, 15), shift=conversion, prime=STRONG / GAIN, high_before=True)
 
-    # Inputs either side of the threshold after a low decision
-    centre, _ = bracket(bench.groups["after_low"])
-    for distance in RESOLUTION_DISTANCES:
-        for sign in (1, -1):
-            value = plate_value(bench.groups["after_low"], centre + sign * distance)
-            bench.decide("resolution", value, shift=conversion, prime=-STRONG / GAIN)
+    # Find the first decision after a power-up, with the tail node at 0 V. With CMP_EN low the tail node
+    # reaches its operating point only after several times 100 us (fast_hot), and the first threshold
+    # moved by 0.03 mV between the two.
+    (folder / "trip_power_up.sp").write_text(deck(header, netlist, vdd, discharged=True))
+    bench.load(folder / "trip_power_up.sp")
+    bench.threshold("first_power_up", widened(first, 3, 4), shift=conversion)
 
-    # Reference threshold with the finer guard
-    window = min(FINE_WINDOW, math.ceil((max(trial.regeneration for trial in bench.groups["after_low"])
-                                         + REFERENCE_MARGIN) * 1e9) * 1e-9)
+    # Find the threshold after a low decision again with the finer guard
+    regeneration = max(trial.regeneration for trial in bench.groups["after_low"])
+    window = math.ceil((regeneration + REFERENCE_MARGIN) * 1e9) * 1e-9
     print(f"finer guard for {window * 1e9:.0f} ns after the edge", flush=True)
     (folder / "trip_reference.sp").write_text(deck(header, netlist, vdd, window))
     bench.load(folder / "trip_reference.sp")
     bench.threshold("reference", found, shift=conversion, prime=-STRONG / GAIN)
 
+    bench.spice.log.close()
     count = sum(len(trials) for trials in bench.groups.values())
     print(f"trip used {time.process_time() - started:.1f} s of CPU in {count} decisions", flush=True)
     for name, value in figures(bench.groups).items():

@@ -350,9 +350,12 @@ limit of the specification was eased.
      - The trip testbench (signoff/comp.toml) bisects the threshold of the extracted comparator through
        the array with the convert testbench's clock, time step, guard and options, and prints its
        resolution, its hysteresis, its shift with the common mode and its shift under a guard ten times
-       finer. The time step and the common mode move the threshold by under 0.001 mV at every corner, so
-       neither testbench needs a finer guard. The hysteresis is 0.10 to 0.30 mV. On the drawn comparator
-       both testbenches give 1002 at fast_hot.
+       finer. The time step moves the threshold by under 0.00001 mV and the common mode by no more than
+       the bracket of 0.02 mV, so neither testbench needs a finer guard. The hysteresis is 0.10 to 0.28 mV.
+       Copies of the convert and power-up decks on the schematic comparator showed X stepping up by about
+       0.3 mV as the comparator starts, so inside the converter bit 0 of code 1003 lies on the threshold,
+       and the unsettled VCM of the power-up deck turned it. On the drawn comparator both testbenches give
+       1002 at fast_hot.
      - The trip testbench at every corner, with stretch rows at the 0.1 mV aimed for (the hysteresis
        misses it at every corner, see the note on code 1003 at fast_hot), and pytest
        (tests/test_trip.py) on its bisection and readings. ``signoff sim doc/searches/powerup.toml

@@ -103,48 +103,67 @@ def test_bracket_refuses_a_higher_input_decided_low():
         trip.bracket([trial(0.1e-3, True), trial(0.3e-3, False)])
 
 
+# widened brackets
+
+def test_widened_bracket_keeps_the_grid_of_the_found_one():
+    low, high = trip.widened((1.0, 1.5), 3, 4)
+    assert (low, high) == (-0.5, 3.5)
+    # Halving it twice lands on the found bracket's ends.
+    assert (low + high) / 2 == 1.5 and (low + 1.5) / 2 == 0.5 and (0.5 + 1.5) / 2 == 1.0
+
+
+def test_search_from_a_widened_bracket_ends_on_the_found_one_when_nothing_moved():
+    decide, asked = counted(1.2)
+    assert trip.search(decide, *trip.widened((1.0, 1.5), 7, 8), 0.5, 50.0) == (1.0, 1.5)
+    assert len(asked) == 4
+
+
 # resolution
+
+REFERENCE = [trial(-0.01e-3, False, "reference"), trial(0.01e-3, True, "reference")]
+
 
 def test_resolution_is_the_closest_distance_with_every_farther_trial_right():
     trials = [trial(vd, vd > 0) for vd in (0.08e-3, -0.08e-3, 0.04e-3, -0.04e-3, 0.012e-3)]
-    assert trip.resolution(trials, 0.0, 0.005e-3) == pytest.approx(0.012e-3)
+    assert trip.resolution(trials, REFERENCE) == pytest.approx(0.012e-3)
 
 
 def test_resolution_stops_at_the_farthest_wrong_trial():
     trials = [trial(0.08e-3, True), trial(-0.08e-3, False), trial(0.04e-3, False), trial(-0.02e-3, False)]
-    assert trip.resolution(trials, 0.0, 0.005e-3) == pytest.approx(0.08e-3)
+    assert trip.resolution(trials, REFERENCE) == pytest.approx(0.08e-3)
 
 
-def test_resolution_leaves_out_trials_inside_the_uncertainty():
-    trials = [trial(0.05e-3, True), trial(0.004e-3, False)]
-    assert trip.resolution(trials, 0.0, 0.005e-3) == pytest.approx(0.05e-3)
+def test_resolution_leaves_out_trials_inside_the_reference_bracket():
+    trials = [trial(0.05e-3, True), trial(0.004e-3, False), trial(-0.009e-3, True)]
+    assert trip.resolution(trials, REFERENCE) == pytest.approx(0.05e-3)
 
 
-def test_resolution_measures_from_the_given_threshold():
-    trials = [trial(0.3e-3, True), trial(0.1e-3, False), trial(0.19e-3, False)]
-    assert trip.resolution(trials, 0.2e-3, 0.005e-3) == pytest.approx(0.01e-3)
+def test_resolution_keeps_trials_at_the_reference_ends_read_again():
+    # Another run reads X at the same bottom-plate value a little differently.
+    trials = [trial(-0.0099e-3, False, value=REFERENCE[0].value), trial(0.0101e-3, True, value=REFERENCE[1].value),
+              trial(0.05e-3, True)]
+    assert trip.resolution(trials, REFERENCE) == pytest.approx(0.0099e-3)
+
+
+def test_resolution_measures_from_the_reference_threshold():
+    reference = [trial(0.19e-3, False, "reference"), trial(0.21e-3, True, "reference")]
+    trials = [trial(0.3e-3, True), trial(0.1e-3, False), trial(0.18e-3, True), trial(0.25e-3, True)]
+    assert trip.resolution(trials, reference) == pytest.approx(0.05e-3)
+
+
+def test_resolution_takes_a_wrong_trial_first_among_equal_distances():
+    trials = [trial(0.05e-3, True), trial(0.03e-3, True), trial(-0.03e-3, True)]
+    assert trip.resolution(trials, REFERENCE) == pytest.approx(0.05e-3)
 
 
 def test_resolution_raises_when_the_farthest_trial_is_wrong():
     with pytest.raises(ValueError, match="wrongly"):
-        trip.resolution([trial(0.08e-3, False), trial(0.01e-3, True)], 0.0, 0.005e-3)
+        trip.resolution([trial(0.08e-3, False), trial(0.02e-3, True)], REFERENCE)
 
 
 def test_resolution_raises_with_no_trial_to_judge():
-    with pytest.raises(ValueError, match="no trial"):
-        trip.resolution([trial(0.001e-3, True)], 0.0, 0.005e-3)
-
-
-# plate values
-
-def test_plate_value_inverts_the_gain_through_the_trials():
-    trials = [trial(0.94 * value + 0.2e-3, True, value=value) for value in (-1e-3, 0.0, 2e-3)]
-    assert trip.plate_value(trials, 0.2e-3 + 0.94 * 0.5e-3) == pytest.approx(0.5e-3)
-
-
-def test_plate_value_needs_two_values():
-    with pytest.raises(ValueError):
-        trip.plate_value([trial(0.1e-3, True, value=1e-3)] * 2, 0.0)
+    with pytest.raises(ValueError, match="inside"):
+        trip.resolution([trial(0.001e-3, True)], REFERENCE)
 
 
 # reading
@@ -190,28 +209,29 @@ def groups(offsets):
     result = {}
     for name, offset in offsets.items():
         result[name] = [trial(offset - 0.01e-3, False, name), trial(offset + 0.01e-3, True, name)]
-    result["resolution"] = [trial(offsets["reference"] + sign * distance, sign > 0, "resolution")
-                            for distance in trip.RESOLUTION_DISTANCES for sign in (1, -1)]
+    result["after_low"] += [trial(offsets["after_low"] + 0.06e-3, True), trial(offsets["after_low"] - 0.06e-3, False)]
     return result
 
 
 def test_figures_are_the_threshold_differences():
-    offsets = {"first_vcm": 0.30e-3, "first_conversion": 0.25e-3, "after_low": 0.20e-3, "after_high": 0.26e-3,
-               "reference": 0.17e-3}
+    offsets = {"first_vcm": 0.30e-3, "first_conversion": 0.25e-3, "first_power_up": 0.13e-3, "after_low": 0.20e-3,
+               "after_high": 0.26e-3, "reference": 0.17e-3}
     result = trip.figures(groups(offsets))
     assert result["cm_shift_mv"] == pytest.approx(0.05)
-    assert result["first_shift_mv"] == pytest.approx(0.05)
+    # The first decision after a power-up lies farther from the one after a low decision than after a wait.
+    assert result["first_shift_mv"] == pytest.approx(0.07)
+    assert result["threshold_first_power_up_mv"] == pytest.approx(0.13)
     assert result["hysteresis_mv"] == pytest.approx(0.06)
     assert result["step_shift_mv"] == pytest.approx(0.03)
     assert result["bracket_mv"] == pytest.approx(0.02)
     assert result["threshold_reference_mv"] == pytest.approx(0.17)
-    # The after_low trials at 0.19 mV lie 0.02 mV above the reference and decided low, so only the
-    # resolution trials farther out were right.
-    assert result["resolution_mv"] == pytest.approx(0.04)
+    # The after_low trial at 0.19 mV lies above the reference bracket and decided low, so only the
+    # trials 0.03 mV and more from the reference threshold were right.
+    assert result["resolution_mv"] == pytest.approx(0.03)
 
 
 def test_figures_need_every_condition():
-    offsets = {"first_vcm": 0.0, "first_conversion": 0.0, "after_low": 0.0, "after_high": 0.0, "reference": 0.0}
+    offsets = dict.fromkeys(["first_vcm", "first_conversion", "first_power_up", "after_low", "after_high", "reference"], 0.0)
     trials = groups(offsets)
     del trials["after_high"]
     with pytest.raises(KeyError):
@@ -227,6 +247,12 @@ def test_time_step_and_guard_come_from_convert():
     assert source(text, "Vfine") == convert.fine_steps([trip.falling(1), trip.falling(2)])
     assert ".option method=gear reltol=1e-4" in text
     assert "Vreference" not in text
+    assert "xc.tail" not in text
+
+
+def test_power_up_deck_starts_the_tail_node_discharged():
+    text = trip.deck("header.spice", "cells.spice", 1.32, discharged=True)
+    assert ".ic v(out)=0 v(xc.outb)=1.32 v(xc.tail)=0" in text
 
 
 def test_reference_guard_covers_the_second_decision_only():

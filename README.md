@@ -144,7 +144,7 @@ Every device is drawn as the kit's PCell draws it. `scripts/pcell_compare.py` (r
 
 Without mismatch the drawn comparator's threshold lies -0.165, -0.103 and -0.212 mV from zero at typ, slow_cold and fast_hot (project row comparator_offset_nominal, at most 0.3 mV either way). The first drawing, with the channel tracks packed without regard to symmetry, had -7.26 mV at typ. RST then coupled 2.80 fF onto LP and 1.29 fF onto LN, and every code of the convert testbench came out 5 LSB low. Routing the pairs as mirror images brought it to -0.17 mV.
 
-The trip testbench (signoff/comp.toml) drives the extracted comparator through the array with the convert testbench's clock, time step and options, and bisects its threshold at X to 0.02 mV. It resolves 0.01 mV at every corner. The threshold moves by 0.0002 mV between X at VCM and X 13 mV below it, as during a conversion, and by under 0.00001 mV with a guard ten times finer. After a strong high decision the threshold lies 0.10 to 0.30 mV above where it lies after a strong low one, so the hysteresis misses the 0.1 mV aimed for at every corner (0.200, 0.100 and 0.296 mV at typ, slow_cold and fast_hot). The three figures are stretch rows, printed and not gating. See the note on code 1003 at fast_hot.
+The trip testbench (signoff/comp.toml) drives the extracted comparator through the array with the convert testbench's clock, time step and options, and bisects its threshold at X to 0.02 mV. It resolves 0.01 mV at every corner. The threshold moves by no more than one bracket between X at VCM and X 13 mV below it, as during a conversion, and by under 0.00001 mV with a guard ten times finer. After a strong high decision the threshold lies 0.10 to 0.28 mV above where it lies after a strong low one, so the hysteresis misses the 0.1 mV aimed for at every corner (0.205, 0.103 and 0.282 mV at typ, slow_cold and fast_hot). Two inverters on each side between the latch nodes and the set-reset latch, with the latch's nets kept away from the analog nodes in the layout, brought it to 0.005 mV on copies of the netlist, a change of topology that is not made here. These trip figures come from `signoff run signoff/comp.toml` on the commit after the CI runs named above, which reworked the trip testbench's search; the CI runs gave the same picture (hysteresis 0.200, 0.100 and 0.296 mV). The three figures are stretch rows, printed and not gating. See the note on code 1003 at fast_hot.
 
 ## Verification
 

@@ -118,9 +118,9 @@ The following figures are reported and gate nothing:
 |---|---|---|---|---|---|
 | comparator offset, sigma of 30 mismatch draws | 2.45 mV | | | offset | extracted |
 | comparator noise alone with the drawn core's kT/C (comp_noise, signoff/comp.toml) | 0.261 mV rms | 0.188 mV rms | 0.339 mV rms | noise | extracted |
-| comparator resolution at the convert time step (stretch, aim 0.1 mV) | 0.010 mV | 0.010 mV | 0.010 mV | trip | extracted |
-| comparator hysteresis (stretch, aim 0.1 mV, missed) | 0.200 mV | 0.100 mV | 0.296 mV | trip | extracted |
-| comparator threshold shift, X at VCM against 13 mV below (stretch, aim 0.1 mV) | 0.0002 mV | 0.0002 mV | 0.0002 mV | trip | extracted |
+| comparator resolution at the convert time step (stretch, aim 0.1 mV; the trip rows from `signoff run signoff/comp.toml` after the trip testbench's rework) | 0.010 mV | 0.010 mV | 0.010 mV | trip | extracted |
+| comparator hysteresis (stretch, aim 0.1 mV, missed) | 0.205 mV | 0.103 mV | 0.282 mV | trip | extracted |
+| comparator threshold shift, X at VCM against 13 mV below (stretch, aim 0.1 mV) | 0.0002 mV | 0.021 mV | 0.0002 mV | trip | extracted |
 | worst single boundary step, nominal, which no trim reaches | 0.084 LSB | 0.119 LSB | 0.205 LSB | dacstatic | extracted |
 | worst single boundary step in the 10 mismatch draws of each corner | | 0.347 LSB (worst of all three corners) | | dacstatic | extracted |
 | leakage current of X, 0.42 V below VCM | | | 0.43 nA | hold | extracted |
@@ -131,7 +131,7 @@ The following figures are reported and gate nothing:
 | range of LP and LN through the 8 conversions | 0.045 to 0.867 V | 0.044 to 0.862 V | 0.046 to 0.874 V | convert | extracted |
 | power split: VDD, VREF, controller | 0.33, 1.07, 1.33 uW | | | power | extracted, controller routed |
 
-At fast_hot the input at code 1003 converts as 1002, where the model gives 1003, which the rows allow (1 LSB). Its last decision lies 0.34 mV from zero at X, within the drawn comparator's offset without mismatch (-0.21 mV) and its hysteresis (0.30 mV). The power of the controller comes from OpenSTA on the routed netlist with the switching activity of 200 conversions of its testbench, at the typical Liberty corner. DNL and INL are taken over the whole code range of each draw after the production trim, with the comparator noise left out. The trim word of each draw is chosen on the array read at the corner's process with 1.2 V and 27 C, and the figures are taken on the array read at the corner. SNDR includes the noise and the mismatch of the draw.
+At fast_hot the input at code 1003 converts as 1002, where the model gives 1003, which the rows allow (1 LSB). Inside the converter that decision lies on the comparator's threshold, because X moves by about 0.3 mV as the comparator starts, so any small difference turns it (see the note on code 1003 at fast_hot). The power of the controller comes from OpenSTA on the routed netlist with the switching activity of 200 conversions of its testbench, at the typical Liberty corner. DNL and INL are taken over the whole code range of each draw after the production trim, with the comparator noise left out. The trim word of each draw is chosen on the array read at the corner's process with 1.2 V and 27 C, and the figures are taken on the array read at the corner. SNDR includes the noise and the mismatch of the draw.
 
 ## Production trim
 
@@ -150,7 +150,7 @@ Averaging over all 31 boundaries keeps a single wide MSB step (such as 511 to 51
 Every row of the specification is built and met at every corner in the run above. signoff/pending holds the row of the front-end switches, which holds only once the input multiplexer and the top-plate switches are drawn; their schematics meet it. The following are not signed off or not known:
 
 - The switches, drivers, controller buffers and the other blocks outside the capacitor core and the comparator are not drawn, so every figure rests on their schematics with estimated wire loads, and the area of the whole macro is not known.
-- The comparator's hysteresis, the shift of its threshold after a decision of the opposite sign, is 0.10 to 0.30 mV on the drawn comparator and misses the 0.1 mV aimed for at every corner. It gates nothing (see the note on code 1003 at fast_hot).
+- The comparator's hysteresis, the shift of its threshold after a decision of the opposite sign, is 0.10 to 0.28 mV on the drawn comparator and misses the 0.1 mV aimed for at every corner. It gates nothing (see the note on code 1003 at fast_hot).
 - Noise is an estimate from .noise of the comparator at its integration bias plus kT/C, because ngspice has no periodic noise analysis and its devices are silent in transient.
 - DNL, INL and SNDR come from the model, whose parameters come from block simulations of the extracted array at the same corner. The transistor-level converter was run on 8 DC inputs at each corner, not on a ramp or a sine.
 - The production trim procedure was run on the model only, not on output codes of the transistor-level converter.
